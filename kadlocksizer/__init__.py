@@ -1,0 +1,1 @@
+"""Sizing tool for injection-locked ring frequency triplers."""

@@ -1,0 +1,5 @@
+import sys
+
+from kadlocksizer.cli import main
+
+sys.exit(main())

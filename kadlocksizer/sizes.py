@@ -1,0 +1,95 @@
+import math
+import tomllib
+from pathlib import Path
+
+from kadlocksizer.errors import ToolError
+
+KITS = {"sky130A": {"nfet_min_width": 0.42, "pfet_min_width": 0.42, "min_length": 0.15}}
+
+# RING SIZE KEYS
+RING_KEYS = {
+    "length": "length",
+    "inverter.nfet_width": "nfet_width",
+    "inverter.pfet_width": "pfet_width",
+    "inverter.fingers": "fingers",
+    "coupler.nfet_width": "nfet_width",
+    "coupler.pfet_width": "pfet_width",
+    "coupler.fingers": "fingers",
+    "core_switch.nfet_width": "nfet_width",
+    "core_switch.fingers": "fingers",
+    "hold.nfet_width": "nfet_width",
+    "hold.pfet_width": "pfet_width",
+    "enable_inverter.nfet_width": "nfet_width",
+    "enable_inverter.pfet_width": "pfet_width",
+    "decap.nfet_width": "nfet_width",
+    "decap.nfet_length": "length",
+}
+
+
+class SizeError(ToolError):
+    pass
+
+
+def kit_rules(kit):
+    if kit not in KITS:
+        raise SizeError(f"unknown kit '{kit}': the generator knows {', '.join(sorted(KITS))}")
+    return KITS[kit]
+
+
+def _lookup(table, dotted, where):
+    node = table
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise SizeError(f"{where}: missing key '{dotted}'")
+        node = node[part]
+    return node
+
+
+def _check(value, key, kind, rules, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"{where}: key '{key}' is not a number: {value!r}")
+    if kind == "fingers":
+        if int(value) != value or value < 1:
+            raise SizeError(f"{where}: key '{key}' must be a whole number of at least 1, not {value}")
+        return int(value)
+    if kind == "length":
+        least = rules["min_length"]
+    else:
+        least = rules[kind.replace("width", "min_width")]
+    if value < least:
+        raise SizeError(f"{where}: key '{key}' is {value} um, below the kit's minimum of {least} um")
+    return float(value)
+
+
+def load(path, kit="sky130A"):
+    rules = kit_rules(kit)
+    path = Path(path)
+    where = str(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizeError(f"{where}: cannot read the sizes file ({error.strerror})") from error
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{where}: not valid TOML ({error})") from error
+    sizes = {"ring": {}}
+    for key, kind in RING_KEYS.items():
+        value = _lookup(table, f"ring.{key}", where)
+        sizes["ring"][key] = _check(value, f"ring.{key}", kind, rules, where)
+    for key, value in sizes["ring"].items():
+        if key.endswith("_width") and not key.startswith("decap"):
+            fingers = sizes["ring"].get(key.split(".")[0] + ".fingers", 1)
+            if value / fingers < rules[key.split(".")[1].replace("width", "min_width")]:
+                raise SizeError(f"{where}: key 'ring.{key}' gives fingers of {value / fingers:g} um, "
+                                f"below the kit's minimum width")
+    return sizes
+
+
+def tcl_arrays(sizes):
+    lines = []
+    for cell, values in sizes.items():
+        lines.append(f"array set {cell} {{")
+        lines.extend(f"  {key} {value:g}" for key, value in values.items())
+        lines.append("}")
+    return "\n".join(lines) + "\n"

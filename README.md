@@ -1,0 +1,34 @@
+# kadlocksizer
+
+kadlocksizer sizes injection-locked ring frequency triplers on sky130, and this repository proves it on one block. The block, `tripler`, makes a 1.2 GHz differential clock from a 400 MHz sine. A buffer drives a harmonic generator whose complementary diode-connected clipping devices give class-C currents rich in the third harmonic. Mirrors inject those currents into a three-stage pseudo-differential ring, which locks at three times the reference. The ring is tuned only by its core current, set by a 7-bit current-steering DAC.
+
+The tool measures the injected third-harmonic current, the ring's effective Q and its free-running frequency and current at each corner, applies the lock-range relation with its margin, and writes the sizes in `design/tripler.toml`. The schematics and the layout generator read that one file.
+
+## Set-up and use
+
+On a fresh machine with the sky130A kit under `$PDK_ROOT`:
+
+```
+make          # Python environment, schematic netlists, layouts, then signoff run signoff/tripler.toml
+make test     # unit tests, then the same sign-off
+```
+
+`.ci/run` installs the system packages that are missing, then calls `make test` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command on PATH. It judges what the project builds (DRC, LVS, extraction, every bench on the extracted netlist at each corner, the locked limits and the planted faults). Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `kadlocksizer/` | the sizing tool, the layout generator and its templates |
+| `design/` | `tripler.toml`, the sizes that every view reads |
+| `xschem/` | schematics and symbols |
+| `benches/` | the ngspice testbenches that signoff runs |
+| `signoff/` | the configurations, the locked limits copies and `pending` |
+| `checks/` | the project's own layout checks |
+| `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | cell notes and the design review table |
+| `runs/` | short reports of runs |
