@@ -7,6 +7,7 @@ SIZES := design/tripler.toml
 CELLS := ring
 
 .PHONY: all views schematics layouts signoff test clean
+.PRECIOUS: build/layout/%.tcl
 
 all: signoff
 

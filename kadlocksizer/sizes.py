@@ -19,6 +19,7 @@ RING_KEYS = {
     "core_switch.fingers": "fingers",
     "hold.nfet_width": "nfet_width",
     "hold.pfet_width": "pfet_width",
+    "hold.pfet_length": "length",
     "enable_inverter.nfet_width": "nfet_width",
     "enable_inverter.pfet_width": "pfet_width",
     "decap.nfet_width": "nfet_width",

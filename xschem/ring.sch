@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 820 830 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1050 800 0 0 {name=MPH
 W="tcleval($ring(hold.pfet_width))"
-L="tcleval($ring(length))"
+L="tcleval($ring(hold.pfet_length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -572,7 +572,7 @@ C {devices/lab_pin.sym} 1320 830 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 800 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 800 0 0 {name=MPHD
 W="tcleval($ring(hold.pfet_width))"
-L="tcleval($ring(length))"
+L="tcleval($ring(hold.pfet_length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

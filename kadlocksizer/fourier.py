@@ -1,0 +1,90 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from kadlocksizer.errors import ToolError
+
+SAMPLES = 4096
+
+
+class CurveError(ToolError):
+    pass
+
+
+@dataclass(frozen=True)
+class Harmonics:
+    amplitude: float
+    i0: float
+    i1: float
+    i3: float
+
+    @property
+    def ratio(self):
+        if self.i1 == 0:
+            raise CurveError("the fundamental is zero, so I3/I1 is undefined")
+        return abs(self.i3) / abs(self.i1)
+
+
+def check_curve(voltages, currents, source="transfer curve"):
+    voltages = np.asarray(voltages, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if voltages.ndim != 1 or voltages.shape != currents.shape:
+        raise CurveError(f"{source}: voltages and currents differ in shape")
+    if voltages.size < 3:
+        raise CurveError(f"{source}: {voltages.size} points, at least 3 are needed")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(currents))):
+        raise CurveError(f"{source}: holds a value that is not a finite number")
+    if np.any(np.diff(voltages) <= 0):
+        raise CurveError(f"{source}: the voltages do not rise strictly")
+    return voltages, currents
+
+
+def harmonics(voltages, currents, bias, amplitude, source="transfer curve"):
+    """Cosine coefficients of i(bias + A cos t): i = I0 + I1 cos t + I3 cos 3t + ..."""
+    voltages, currents = check_curve(voltages, currents, source)
+    if amplitude <= 0:
+        raise CurveError(f"{source}: the drive amplitude must be positive, not {amplitude}")
+    low, high = bias - amplitude, bias + amplitude
+    reach = 1e-9 * max(1.0, abs(low), abs(high))
+    if low < voltages[0] - reach or high > voltages[-1] + reach:
+        raise CurveError(f"{source}: a drive of {bias:g} V plus or minus {amplitude:g} V leaves the "
+                         f"swept range {voltages[0]:g} V to {voltages[-1]:g} V")
+    phase = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
+    drive = np.clip(bias + amplitude * np.cos(phase), voltages[0], voltages[-1])
+    current = np.interp(drive, voltages, currents)
+
+    # Rounding noise of the sum is set to zero so that a flat curve has no fundamental.
+    floor = 1e-12 * float(np.max(np.abs(current)))
+
+    def coefficient(values):
+        value = float(np.mean(values))
+        return 0.0 if abs(value) <= floor else value
+
+    return Harmonics(
+        amplitude=amplitude,
+        i0=coefficient(current),
+        i1=coefficient(2 * current * np.cos(phase)),
+        i3=coefficient(2 * current * np.cos(3 * phase)),
+    )
+
+
+def read_curve(path):
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise CurveError(f"{path}: cannot read the transfer curve ({error.strerror})") from error
+    voltages, currents = [], []
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text or text.lower().startswith("v"):
+            continue
+        fields = text.replace(",", " ").split()
+        if len(fields) != 2:
+            raise CurveError(f"{path}:{number}: expected a voltage and a current, got '{line}'")
+        try:
+            voltages.append(float(fields[0]))
+            currents.append(float(fields[1]))
+        except ValueError as error:
+            raise CurveError(f"{path}:{number}: not a number in '{line}'") from error
+    return check_curve(voltages, currents, str(path))
