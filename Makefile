@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 SIZES := design/tripler.toml
 CELLS := ring
 
-.PHONY: all views schematics layouts signoff test clean
+.PHONY: all views schematics layouts signoff test report clean
 .PRECIOUS: build/layout/%.tcl
 
 all: signoff
@@ -38,6 +38,10 @@ build/layout/%.gds: build/layout/%.tcl
 schematics: $(CELLS:%=build/xschem/%.spice)
 layouts: $(CELLS:%=build/layout/%.gds)
 views: schematics layouts
+
+# TOOL REPORT
+report: build/xschem/ring.spice $(VENV)/.installed
+	$(PY) -m kadlocksizer evaluate
 
 # SIGN-OFF
 signoff: views

@@ -30,6 +30,21 @@ def command_ci_time(args):
     _write(args.out, citime.table(args.report))
 
 
+def command_evaluate(args):
+    from kadlocksizer import evaluate
+
+    targets = evaluate.load_targets(args.targets)
+    sizes = sizes_module.load(args.sizes, targets["tool.kit"])
+    reports = evaluate.evaluate(targets, sizes, args.netlist, args.work)
+    command = " ".join(["kadlocksizer", *args.argv])
+    _write(Path(args.out) / "tool_report.csv", evaluate.report_csv(reports))
+    _write(Path(args.out) / "tool_report.md", evaluate.report_markdown(reports, command))
+    shortfalls = [report.corner for report in reports if report.shortfall > 0]
+    if shortfalls:
+        print(f"kadlocksizer: the predicted band falls short of the margin at {', '.join(shortfalls)}",
+              file=sys.stderr)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="kadlocksizer")
     top.add_argument("--kit", default="sky130A")
@@ -46,6 +61,14 @@ def parser():
     layout.add_argument("--out", required=True)
     layout.set_defaults(run=command_layout)
 
+    evaluate = commands.add_parser("evaluate", help="measure the ring and clipper at each corner and predict the band")
+    evaluate.add_argument("--targets", default="design/targets.toml")
+    evaluate.add_argument("--sizes", default="design/tripler.toml")
+    evaluate.add_argument("--netlist", default="build/xschem/ring.spice")
+    evaluate.add_argument("--work", default="build/tool")
+    evaluate.add_argument("--out", default="runs")
+    evaluate.set_defaults(run=command_evaluate)
+
     ci_time = commands.add_parser("ci-time", help="write each signoff check's seconds as CSV")
     ci_time.add_argument("--report", default="build/signoff/tripler/report.json")
     ci_time.add_argument("--out", default="runs/ci_time.csv")
@@ -54,7 +77,9 @@ def parser():
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    args = parser().parse_args(words)
+    args.argv = words
     try:
         args.run(args)
     except ToolError as error:

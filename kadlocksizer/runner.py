@@ -59,7 +59,10 @@ def read_raw(path):
     except Exception as error:
         raise SimulationError(f"{path}: the waveform file cannot be read ({error})") from error
     vectors = {}
-    for trace in raw.get_trace_names():
+    names = raw.get_trace_names()
+    if not names:
+        raise SimulationError(f"{path}: the waveform file cannot be read (it names no vector)")
+    for trace in names:
         values = np.asarray(raw.get_wave(trace, 0))
         if values.size == 0:
             raise SimulationError(f"{path}: vector '{trace}' is empty")

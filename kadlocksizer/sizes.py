@@ -6,7 +6,7 @@ from kadlocksizer.errors import ToolError
 
 KITS = {"sky130A": {"nfet_min_width": 0.42, "pfet_min_width": 0.42, "min_length": 0.15}}
 
-# RING SIZE KEYS
+# SIZE KEYS
 RING_KEYS = {
     "length": "length",
     "inverter.nfet_width": "nfet_width",
@@ -25,6 +25,21 @@ RING_KEYS = {
     "decap.nfet_width": "nfet_width",
     "decap.nfet_length": "length",
 }
+
+CLIPPER_KEYS = {
+    "clip.nfet_width": "nfet_width",
+    "clip.nfet_length": "length",
+    "clip.pfet_width": "pfet_width",
+    "clip.pfet_length": "length",
+    "mirror.nfet_width": "nfet_width",
+    "mirror.pfet_width": "pfet_width",
+    "drive.resistance": "resistance",
+    "drive.nfet_bias": "voltage",
+    "drive.pfet_bias": "voltage",
+}
+
+KEYS = {"ring": RING_KEYS, "clipper": CLIPPER_KEYS}
+HIGHEST_BIAS = 1.98
 
 
 class SizeError(ToolError):
@@ -53,6 +68,14 @@ def _check(value, key, kind, rules, where):
         if int(value) != value or value < 1:
             raise SizeError(f"{where}: key '{key}' must be a whole number of at least 1, not {value}")
         return int(value)
+    if kind == "resistance":
+        if value <= 0:
+            raise SizeError(f"{where}: key '{key}' must be a positive resistance in ohms, not {value}")
+        return float(value)
+    if kind == "voltage":
+        if not 0 <= value <= HIGHEST_BIAS:
+            raise SizeError(f"{where}: key '{key}' is {value} V, outside 0 V to {HIGHEST_BIAS} V")
+        return float(value)
     if kind == "length":
         least = rules["min_length"]
     else:
@@ -74,16 +97,18 @@ def load(path, kit="sky130A"):
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{where}: not valid TOML ({error})") from error
-    sizes = {"ring": {}}
-    for key, kind in RING_KEYS.items():
-        value = _lookup(table, f"ring.{key}", where)
-        sizes["ring"][key] = _check(value, f"ring.{key}", kind, rules, where)
-    for key, value in sizes["ring"].items():
-        if key.endswith("_width") and not key.startswith("decap"):
-            fingers = sizes["ring"].get(key.split(".")[0] + ".fingers", 1)
-            if value / fingers < rules[key.split(".")[1].replace("width", "min_width")]:
-                raise SizeError(f"{where}: key 'ring.{key}' gives fingers of {value / fingers:g} um, "
-                                f"below the kit's minimum width")
+    sizes = {}
+    for cell, keys in KEYS.items():
+        values = sizes[cell] = {}
+        for key, kind in keys.items():
+            values[key] = _check(_lookup(table, f"{cell}.{key}", where), f"{cell}.{key}", kind, rules, where)
+        for key, value in values.items():
+            group, _, name = key.rpartition(".")
+            if name.endswith("_width") and f"{group}.fingers" in values:
+                finger = value / values[f"{group}.fingers"]
+                if finger < rules[name.replace("width", "min_width")]:
+                    raise SizeError(f"{where}: key '{cell}.{key}' gives fingers of {finger:g} um, "
+                                    f"below the kit's minimum width")
     return sizes
 
 

@@ -1,0 +1,87 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from kadlocksizer import corners, evaluate, sizes
+from kadlocksizer.cli import main
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGETS = ROOT / "design" / "targets.toml"
+LIMITS = ROOT / "signoff" / "tripler.limits.toml"
+
+
+def edited(tmp_path, pattern, replacement, source=TARGETS):
+    text, count = re.subn(pattern, replacement, source.read_text(), count=1, flags=re.M)
+    assert count == 1
+    path = tmp_path / source.name
+    path.write_text(text)
+    return path
+
+
+def test_committed_targets_load():
+    targets = evaluate.load_targets(TARGETS)
+    assert targets["ring.frequency"] == 1.2e9
+    assert targets["tool.corners"] == ["tt", "ss_1v62_125c", "ff_1v98_m40c"]
+
+
+def test_missing_target_is_named(tmp_path):
+    path = edited(tmp_path, r"^buffer_gain = .*\n", "")
+    with pytest.raises(evaluate.TargetError, match="drive.buffer_gain"):
+        evaluate.load_targets(path)
+
+
+def test_target_that_is_not_a_number_fails(tmp_path):
+    path = edited(tmp_path, r"^tool_error = .*$", 'tool_error = "thirty"')
+    with pytest.raises(evaluate.TargetError, match="margin.tool_error"):
+        evaluate.load_targets(path)
+
+
+def test_missing_targets_file_fails(tmp_path):
+    with pytest.raises(evaluate.TargetError, match="cannot read"):
+        evaluate.load_targets(tmp_path / "targets.toml")
+
+
+def test_locked_corners_load_with_their_resistor_corners():
+    table = corners.load(LIMITS)
+    assert table["ss_1v62_125c"].res == "high" and table["ff_1v98_m40c"].cap == "low"
+    assert table["tt"].res == "nom"
+    header = corners.header(table["ss_1v62_125c"], "sky130A")
+    assert "parameters_fet_ss.spice" in header and "parameters_res_high.spice" in header
+    assert "parameters_cap_high.spice" in header and "res_high__cap_high.spice" in header
+    assert ".temp 125" in header and "vdd=1.62" in header and "ref_amplitude=0.36" in header
+
+
+def test_wrong_kit_fails():
+    table = corners.load(LIMITS)
+    with pytest.raises(corners.CornerError, match="nokit"):
+        corners.header(table["tt"], "nokit")
+
+
+def test_unknown_process_fails(tmp_path):
+    path = edited(tmp_path, r'^process = "ss"', 'process = "xx"', LIMITS)
+    with pytest.raises(corners.CornerError, match="unknown process 'xx'"):
+        corners.load(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    targets = evaluate.load_targets(TARGETS)
+    targets["tool.corners_file"] = str(LIMITS)
+    with pytest.raises(evaluate.TargetError, match="netlist .* is missing"):
+        evaluate.evaluate(targets, sizes.load(ROOT / "design" / "tripler.toml"), tmp_path / "ring.spice", tmp_path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    targets = evaluate.load_targets(TARGETS)
+    targets["tool.corners_file"] = str(LIMITS)
+    targets["tool.corners"] = ["tt", "sf_1v80_27c"]
+    with pytest.raises(evaluate.TargetError, match="no corner sf_1v80_27c"):
+        evaluate.evaluate(targets, sizes.load(ROOT / "design" / "tripler.toml"), tmp_path / "ring.spice", tmp_path)
+
+
+def test_command_with_nokit_fails_with_a_message(tmp_path, capsys):
+    path = edited(tmp_path, r'^kit = "sky130A"', 'kit = "nokit"')
+    status = main(["evaluate", "--targets", str(path), "--out", str(tmp_path / "runs")])
+    assert status != 0
+    assert "nokit" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()

@@ -1,0 +1,75 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kadlocksizer import corners, measure, runner, sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "xschem" / "ring.spice"
+CURRENT = 195e-6
+LOAD = 2e-15
+
+
+@pytest.fixture(scope="module")
+def tt():
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make schematics")
+    return corners.load(ROOT / "signoff" / "tripler.limits.toml")["tt"]
+
+
+@pytest.fixture(scope="module")
+def free(tt, tmp_path_factory):
+    return measure.free_running(tt, "sky130A", NETLIST, CURRENT, LOAD, tmp_path_factory.mktemp("free"))
+
+
+def test_f0_agrees_with_the_ring_free_testbench(tt, free, tmp_path):
+    bench = (ROOT / "benches" / "ring_free.sp").read_text()
+    title, body = bench.split("\n", 1)
+    deck = "\n".join([title, corners.header(tt, "sky130A"), f".include {NETLIST}", body])
+    result = runner.run(runner.Job("ring_free", tmp_path, deck))
+    assert re.search(r"^\.param core_current = 195u$", bench, re.M)
+    assert free.f0 / 1e9 == pytest.approx(result.measure("high_freq_ghz"), rel=0.01)
+
+
+def test_i_osc_agrees_with_a_charge_balance(tt, tmp_path):
+    """Hand calculation: the node's capacitance from the charge of one rising swing, times w0 and the
+    fundamental of the node voltage, gives the fundamental of the current that charges the node."""
+    deck = measure.free_deck(tt, "sky130A", NETLIST, CURRENT, LOAD)
+    result = runner.run(runner.Job("ring_free", tmp_path, deck))
+    free = measure.analyse_free(result, CURRENT)
+    time = result.vector("time")
+    current = sum(sign * result.vector(f"i(@m.xring.x{device}[id])") for device, sign in measure.STAGE1_DRIVERS.items())
+    voltage = result.vector("v(stage1_a)")
+    edges = measure.rising_crossings(time, voltage - result.vector("v(stage1_b)"))
+    edges = edges[edges >= measure.FREE_SETTLE]
+    uniform = np.linspace(edges[0], edges[-1], 200000)
+    step = uniform[1] - uniform[0]
+    periods = edges.size - 1
+    charge = np.sum(np.clip(np.interp(uniform, time, current), 0, None)) * step / periods
+    swing = np.ptp(np.interp(uniform, time, voltage))
+    first_harmonic = measure.fundamental(time, voltage, edges[0], edges[-1], periods)
+    estimate = 2 * np.pi * free.f0 * (charge / swing) * first_harmonic
+    assert free.i_osc == pytest.approx(estimate, rel=0.25)
+
+
+def test_delivered_current_averages_to_zero(tt, tmp_path):
+    deck = measure.free_deck(tt, "sky130A", NETLIST, CURRENT, LOAD)
+    result = runner.run(runner.Job("ring_free", tmp_path, deck))
+    time = result.vector("time")
+    current = sum(sign * result.vector(f"i(@m.xring.x{device}[id])") for device, sign in measure.STAGE1_DRIVERS.items())
+    edges = measure.rising_crossings(time, result.vector("v(stage1_a)") - result.vector("v(stage1_b)"))
+    edges = edges[edges >= measure.FREE_SETTLE]
+    uniform = np.linspace(edges[0], edges[-1], 20000)
+    mean = np.mean(np.interp(uniform, time, current))
+    amplitude = measure.fundamental(time, current, edges[0], edges[-1], edges.size - 1)
+    assert abs(mean) < 0.03 * amplitude
+
+
+def test_clipper_pulls_down_at_the_top_and_up_at_the_bottom(tt, tmp_path):
+    clipper = sizes.load(ROOT / "design" / "tripler.toml")["clipper"]
+    drive, injected = measure.clipper_curve(tt, "sky130A", clipper, 0.55, tmp_path)
+    middle = np.argmin(np.abs(drive))
+    assert injected[-1] < -10e-6 and injected[0] > 10e-6
+    assert abs(injected[middle]) < 0.02 * min(abs(injected[0]), abs(injected[-1]))

@@ -21,11 +21,30 @@ Nothing in this argument needs a tank. It needs a node where the injection and t
 | I_inj | amplitude of the third harmonic of the net current that the harmonic generator injects into the same stage-1 node, from its transfer curve under a sine of the drive amplitude |
 | Q | (w0 / 2) \|d phi / d w\| of the opened loop, at the frequency w0 where its phase closes |
 
-I_osc counts every device whose drain is the stage-1 node of one ring: the ring's stage-1 inverter and the coupler inverter that drives that node from the other ring. Both are part of the oscillator, and both set the node's phase in the free-running ring. It does not count the injection, the reset devices, which are off, or the dummies. The tool takes each drain current through a zero-volt source in its own copy of the ring, and the fundamental from a Fourier sum over a whole number of periods.
+I_osc counts every device whose drain is the stage-1 node of one ring: the ring's stage-1 inverter and the coupler inverter that drives that node from the other ring. Both are part of the oscillator, and both set the node's phase in the free-running ring. It does not count the injection, the reset devices, which are off, or the dummies. The tool takes the channel current of each of these devices as the model computes it, and the fundamental from a Fourier sum over a whole number of periods.
+
+The channel current is the one that belongs in the relation. In the oscillator of the paper, I_osc is the current that the active devices deliver into the tank, and the tank holds every capacitance of the node, the devices' own junctions and overlaps among them. In the ring the node's capacitance plays the tank's part. I_inj is measured the same way, as the channel current of the injecting mirrors into a node held at a fixed voltage. Series ammeters in the drains would also carry the drains' capacitive currents, which partly cancel the channel current at the fundamental.
 
 I_inj and I_osc are taken at the same single-ended node, so their ratio does not depend on how the two halves are combined.
 
-Q is taken on the pseudo-differential loop opened at the gates of both stage-1 inverters. The opened gates are driven in antiphase, and each stage-3 node is loaded with a replica of the stage-1 input that it drives in the closed ring. The core node is held at its mean voltage in the free-running transient at the same core current, and every stage sits at its own DC operating point, which a large inductor closes at DC only. The loop phase closes where the phase of the differential return equals that of the drive.
+## How Q is measured
+
+The loop is opened at the gates of both stage-1 inverters, which the tool cuts from stage 3 in the ring's own schematic netlist. Each stage-3 node then drives a replica of the stage-1 inverter. The replica's drain follows the real stage-1 node, so its gate sees the same Miller swing, and its source follows the core node, so it takes none of the core current. The core node is fed by the same current as in the free-running ring and keeps the ring's own decoupling capacitor, so the core voltage settles as it would in the locked ring.
+
+The opened gates are driven with the free-running stage-3 waveforms, averaged over the measured periods and replayed at five frequencies from 4% below to 4% above f0. At each frequency the response is the ratio of the fundamentals of the returned stage-3 difference and of the driving difference, over the last 6 of 16 periods. The loop phase closes where that ratio's phase crosses zero, and Q = (w0 / 2) |d phi / d w| there. Because the drive is the ring's own waveform, the phase closes at f0 and the gain there is one, which the report shows as a check of the model.
+
+An AC run at the DC operating point cannot serve for this ring. At tt with the core held at 1.158 V, the small-signal loop without the couplers has a gain of 0.21 where its phase closes, at 208 MHz, so the operating point at the inverters' trip point does not describe the oscillation at 1.2 GHz at all. With the couplers, each stage has a negative differential conductance at that point, and the phase never closes near f0. The ring's stages swing from `vss` to the core node and spend little time near the trip point, so the phase slope has to be taken with the real swing. The tool keeps the same extraction of Q from a phase response for both kinds of run, and its test holds it to 3 sqrt(3) / 8 for three single-pole stages, in an AC run and in driven transients.
+
+## Checks of the figures
+
+| Figure | Check | Result at tt, 195 uA, schematic |
+|---|---|---|
+| f0 | the `ring_free` testbench run on the same netlist | 1.2173 GHz against the testbench's own measure, within 1% |
+| I_osc | charge balance: the charge of one rising swing over the swing gives the node's capacitance, 19.1 fF, and w0 times that and the fundamental of the node voltage, 0.681 V, gives 99.7 uA | 100.0 uA |
+| I_osc | series ammeters in the four drains | 60.3 uA, lower as expected from the drains' own capacitive currents, so not used |
+| Q | three single-pole stages with ideal transconductors, AC and driven | 3 sqrt(3) / 8 within 1% and 2% |
+
+These are the tests in tests/test_tool_figures.py and tests/test_measure.py.
 
 ## Band and margin
 
