@@ -86,12 +86,13 @@ class CornerReport:
 def evaluate_corner(corner, targets, sizes, netlist, folder, say):
     kit = targets["tool.kit"]
     load = targets["ring.stage3_load"]
-    free, _ = measure.current_for(targets["ring.frequency"], corner, kit, netlist, targets["ring.first_current"],
+    clipper = sizes["clipper"]
+    free, _ = measure.current_for(targets["ring.frequency"], corner, kit, netlist, clipper, targets["ring.first_current"],
                                   load, targets["ring.tolerance"], targets["ring.probes"], folder / "free")
     say(f"{corner.name}: {free.core_current * 1e6:.1f} uA gives {free.f0 / 1e9:.4f} GHz, "
         f"I_osc {free.i_osc * 1e6:.1f} uA")
 
-    voltages, currents = measure.clipper_curve(corner, kit, sizes["clipper"], free.stage1_voltage, folder / "clipper")
+    voltages, currents = measure.clipper_curve(corner, kit, clipper, free.stage1_voltage, folder / "clipper")
     gain = targets["drive.buffer_gain"]
     reference = float(corner.params.get("ref_amplitude", 0.0))
     if reference <= 0:
@@ -103,10 +104,10 @@ def evaluate_corner(corner, targets, sizes, netlist, folder, say):
     say(f"{corner.name}: I3 {abs(smallest.i3) * 1e6:.2f} uA at the smallest drive, "
         f"I3/I1 {largest.ratio:.3f} at the largest")
 
-    shifted = measure.free_running(corner, kit, netlist, free.core_current, load, folder / "offset", own.i0)
+    shifted = measure.free_running(corner, kit, netlist, clipper, free.core_current, load, folder / "offset", own.i0)
     offset = abs(shifted.f0 / free.f0 - 1)
 
-    loop = measure.loop(corner, kit, netlist, free, load, folder / "loop")
+    loop = measure.loop(corner, kit, netlist, clipper, free, load, folder / "loop")
     say(f"{corner.name}: Q {loop.q:.3f}, loop phase closes at {loop.f_close / 1e9:.4f} GHz")
 
     band = lockrange.predicted_band(abs(smallest.i3), free.i_osc, free.f0, loop.q, targets["ring.frequency"])

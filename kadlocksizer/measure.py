@@ -117,25 +117,25 @@ def period_shape(time, signal, start, stop, periods):
     return tuple(float(value) for value in values.reshape(periods, SHAPE_POINTS).mean(axis=0))
 
 
-def free_deck(corner, kit, netlist, core_current, stage3_load, inject_dc=0.0):
-    return render("ring_free.sp.j2", corner=corner, header=corners_module.header(corner, kit),
+def free_deck(corner, kit, netlist, clipper, core_current, stage3_load, inject_dc=0.0):
+    return render("ring_free.sp.j2", corner=corner, header=corners_module.header(corner, kit), clipper=clipper,
                   netlist=Path(netlist).resolve(), core_current=f"{core_current:.6g}",
                   inject_dc=f"{inject_dc:.6g}", stage3_load=f"{stage3_load:.6g}",
                   drivers=list(STAGE1_DRIVERS), step=f"{FREE_STEP:g}", stop=f"{FREE_STOP:g}")
 
 
-def free_running(corner, kit, netlist, core_current, stage3_load, folder, inject_dc=0.0):
-    deck = free_deck(corner, kit, netlist, core_current, stage3_load, inject_dc)
+def free_running(corner, kit, netlist, clipper, core_current, stage3_load, folder, inject_dc=0.0):
+    deck = free_deck(corner, kit, netlist, clipper, core_current, stage3_load, inject_dc)
     result = runner.run(runner.Job("ring_free", Path(folder), deck))
     return analyse_free(result, core_current)
 
 
-def current_for(frequency, corner, kit, netlist, first_current, stage3_load, tolerance, probes, folder):
+def current_for(frequency, corner, kit, netlist, clipper, first_current, stage3_load, tolerance, probes, folder):
     """Secant search of the core current that gives the frequency, within a count of probes."""
     history = []
     current = first_current
     for probe in range(1, probes + 1):
-        measured = free_running(corner, kit, netlist, current, stage3_load, Path(folder) / f"probe{probe}")
+        measured = free_running(corner, kit, netlist, clipper, current, stage3_load, Path(folder) / f"probe{probe}")
         history.append(measured)
         if abs(measured.f0 / frequency - 1) <= tolerance:
             return measured, history
@@ -242,13 +242,13 @@ def opened_ring(netlist_text):
     return "\n".join(lines)
 
 
-def loop_deck(corner, kit, netlist, free, frequency, stage3_load):
+def loop_deck(corner, kit, netlist, clipper, free, frequency, stage3_load):
     periods = LOOP_SETTLE_PERIODS + LOOP_MEASURED_PERIODS
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise MeasureError(f"{netlist}: cannot read the ring's netlist ({error.strerror})") from error
-    return render("ring_loop.sp.j2", corner=corner, header=corners_module.header(corner, kit),
+    return render("ring_loop.sp.j2", corner=corner, header=corners_module.header(corner, kit), clipper=clipper,
                   opened=opened_ring(text), frequency=f"{frequency:.6g}", core_current=f"{free.core_current:.6g}",
                   core_voltage=f"{free.core_voltage:.6g}", stage3_load=f"{stage3_load:.6g}",
                   drive_a=replay(free.stage3_a, frequency, periods), drive_b=replay(free.stage3_b, frequency, periods),
@@ -262,10 +262,10 @@ def analyse_loop_run(result, frequency):
     return driven_response(time, driven, returned, frequency, LOOP_MEASURED_PERIODS)
 
 
-def loop(corner, kit, netlist, free, stage3_load, folder, workers=1):
+def loop(corner, kit, netlist, clipper, free, stage3_load, folder, workers=1):
     frequencies = [free.f0 * (1 + offset) for offset in LOOP_OFFSETS]
     jobs = [runner.Job(f"ring_loop_{index}", Path(folder) / f"drive{index}",
-                       loop_deck(corner, kit, netlist, free, frequency, stage3_load))
+                       loop_deck(corner, kit, netlist, clipper, free, frequency, stage3_load))
             for index, frequency in enumerate(frequencies)]
     results = runner.run_all(jobs, workers)
     response = [analyse_loop_run(results[job.name], frequency) for job, frequency in zip(jobs, frequencies)]

@@ -107,7 +107,7 @@ def test_opened_ring_refuses_a_missing_inverter():
 
 
 def test_search_stops_after_its_probes(monkeypatch):
-    def saturating(corner, kit, netlist, current, load, folder, inject_dc=0.0):
+    def saturating(corner, kit, netlist, clipper, current, load, folder, inject_dc=0.0):
         return measure.FreeRunning(current, 1.1e9 * (1 - math.exp(-current / 1e-4)), 1e-4, 1.1, 0.5, 10)
 
     monkeypatch.setattr(measure, "free_running", saturating)
@@ -116,11 +116,11 @@ def test_search_stops_after_its_probes(monkeypatch):
         name = "tt"
 
     with pytest.raises(measure.MeasureError, match="3 probes did not bring"):
-        measure.current_for(1.2e9, Corner(), "sky130A", "ring.spice", 150e-6, 2e-15, 0.002, 3, "unused")
+        measure.current_for(1.2e9, Corner(), "sky130A", "ring.spice", {}, 150e-6, 2e-15, 0.002, 3, "unused")
 
 
 def test_search_converges_on_a_linear_ring(monkeypatch):
-    def linear(corner, kit, netlist, current, load, folder, inject_dc=0.0):
+    def linear(corner, kit, netlist, clipper, current, load, folder, inject_dc=0.0):
         return measure.FreeRunning(current, 0.1e9 + current * 5.5e12, 1e-4, 1.1, 0.5, 10)
 
     monkeypatch.setattr(measure, "free_running", linear)
@@ -128,6 +128,6 @@ def test_search_converges_on_a_linear_ring(monkeypatch):
     class Corner:
         name = "tt"
 
-    found, history = measure.current_for(1.2e9, Corner(), "sky130A", "ring.spice", 150e-6, 2e-15, 0.002, 6, "x")
+    found, history = measure.current_for(1.2e9, Corner(), "sky130A", "ring.spice", {}, 150e-6, 2e-15, 0.002, 6, "x")
     assert found.f0 == pytest.approx(1.2e9, rel=0.002)
     assert len(history) <= 3

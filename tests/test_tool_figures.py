@@ -20,23 +20,35 @@ def tt():
 
 
 @pytest.fixture(scope="module")
-def free(tt, tmp_path_factory):
-    return measure.free_running(tt, "sky130A", NETLIST, CURRENT, LOAD, tmp_path_factory.mktemp("free"))
+def clipper():
+    return sizes.load(ROOT / "design" / "tripler.toml")["clipper"]
 
 
-def test_f0_agrees_with_the_ring_free_testbench(tt, free, tmp_path):
+@pytest.fixture(scope="module")
+def free(tt, clipper, tmp_path_factory):
+    return measure.free_running(tt, "sky130A", NETLIST, clipper, CURRENT, LOAD, tmp_path_factory.mktemp("free"))
+
+
+def test_f0_agrees_with_the_ring_free_testbench(tt, clipper, free, tmp_path):
     bench = (ROOT / "benches" / "ring_free.sp").read_text()
     title, body = bench.split("\n", 1)
-    deck = "\n".join([title, corners.header(tt, "sky130A"), f".include {NETLIST}", body])
+    at_rest = "\n".join([
+        measure.render("clipper.sp.j2", clipper=clipper),
+        f"Vrest_n rest_n 0 {clipper['drive.nfet_bias']}",
+        f"Vrest_p rest_p 0 {{vdd - {clipper['drive.pfet_bias']}}}",
+        "Xclipper_a vdd vss rest_n rest_p stage1_a clipper",
+        "Xclipper_b vdd vss rest_n rest_p stage1_b clipper",
+    ])
+    deck = "\n".join([title, corners.header(tt, "sky130A"), f".include {NETLIST}", at_rest, body])
     result = runner.run(runner.Job("ring_free", tmp_path, deck))
     assert re.search(r"^\.param core_current = 195u$", bench, re.M)
     assert free.f0 / 1e9 == pytest.approx(result.measure("high_freq_ghz"), rel=0.01)
 
 
-def test_i_osc_agrees_with_a_charge_balance(tt, tmp_path):
+def test_i_osc_agrees_with_a_charge_balance(tt, clipper, tmp_path):
     """Hand calculation: the node's capacitance from the charge of one rising swing, times w0 and the
     fundamental of the node voltage, gives the fundamental of the current that charges the node."""
-    deck = measure.free_deck(tt, "sky130A", NETLIST, CURRENT, LOAD)
+    deck = measure.free_deck(tt, "sky130A", NETLIST, clipper, CURRENT, LOAD)
     result = runner.run(runner.Job("ring_free", tmp_path, deck))
     free = measure.analyse_free(result, CURRENT)
     time = result.vector("time")
@@ -54,8 +66,8 @@ def test_i_osc_agrees_with_a_charge_balance(tt, tmp_path):
     assert free.i_osc == pytest.approx(estimate, rel=0.25)
 
 
-def test_delivered_current_averages_to_zero(tt, tmp_path):
-    deck = measure.free_deck(tt, "sky130A", NETLIST, CURRENT, LOAD)
+def test_delivered_current_averages_to_zero(tt, clipper, tmp_path):
+    deck = measure.free_deck(tt, "sky130A", NETLIST, clipper, CURRENT, LOAD)
     result = runner.run(runner.Job("ring_free", tmp_path, deck))
     time = result.vector("time")
     current = sum(sign * result.vector(f"i(@m.xring.x{device}[id])") for device, sign in measure.STAGE1_DRIVERS.items())
@@ -67,8 +79,7 @@ def test_delivered_current_averages_to_zero(tt, tmp_path):
     assert abs(mean) < 0.03 * amplitude
 
 
-def test_clipper_pulls_down_at_the_top_and_up_at_the_bottom(tt, tmp_path):
-    clipper = sizes.load(ROOT / "design" / "tripler.toml")["clipper"]
+def test_clipper_pulls_down_at_the_top_and_up_at_the_bottom(tt, clipper, tmp_path):
     drive, injected = measure.clipper_curve(tt, "sky130A", clipper, 0.55, tmp_path)
     middle = np.argmin(np.abs(drive))
     assert injected[-1] < -10e-6 and injected[0] > 10e-6

@@ -1,5 +1,6 @@
 ring loop opened at stage 1 and driven at {{ frequency }} Hz, {{ corner.name }}
 {{ header }}
+{% include "clipper.sp.j2" %}
 
 * OPENED RING
 * The ring's own netlist with the stage-1 gates cut from stage 3. Each stage-3 node drives a copy of
@@ -20,6 +21,13 @@ Vdrive_b gate_b 0 pwl({{ drive_b }})
 Ereplica_a replica_a 0 stage1_a 0 1
 Ereplica_b replica_b 0 stage1_b 0 1
 Ereplica_core replica_core 0 core 0 1
+
+* HARMONIC GENERATOR AT REST
+* The clipper's mirrors load the stage-1 nodes as in the block, with its drive held at its bias.
+Vrest_n rest_n 0 {{ clipper["drive.nfet_bias"] }}
+Vrest_p rest_p 0 {vdd - {{ clipper["drive.pfet_bias"] }}}
+Xclipper_a vdd vss rest_n rest_p stage1_a clipper
+Xclipper_b vdd vss rest_n rest_p stage1_b clipper
 
 * LEVEL SHIFTER INPUT
 Cload_a stage3_a vss {{ stage3_load }}
