@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 SIZES := design/tripler.toml
 CELLS := ring
 
-.PHONY: all views schematics layouts signoff test report clean
+.PHONY: all views schematics layouts signoff test report proof proof-variant clean
 .PRECIOUS: build/layout/%.tcl
 
 all: signoff
@@ -21,11 +21,16 @@ $(VENV)/.installed: pyproject.toml
 build/sizes.tcl: $(SIZES) kadlocksizer/sizes.py $(VENV)/.installed
 	$(PY) -m kadlocksizer sizes-tcl --sizes $(SIZES) --out $@
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/sizes.tcl
-	mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "source build/sizes.tcl; set top_is_subckt 1" \
-		-o build/xschem -N $*.spice $<
+# xschem exits 1 with no netlist when HOME has no .xschem folder.
+define netlist
+	mkdir -p $(dir $@) "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "source $(1); set top_is_subckt 1" \
+		-o $(dir $@) -N $(notdir $@) $<
 	test -s $@
+endef
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/sizes.tcl
+	$(call netlist,build/sizes.tcl)
 
 # LAYOUTS
 build/layout/%.tcl: $(SIZES) kadlocksizer/layout.py kadlocksizer/templates/%.tcl.j2 $(VENV)/.installed
@@ -42,6 +47,22 @@ views: schematics layouts
 # TOOL REPORT
 report: build/xschem/ring.spice $(VENV)/.installed
 	$(PY) -m kadlocksizer evaluate
+
+# TOOL PROOF
+proof: build/xschem/ring.spice $(VENV)/.installed
+	$(PY) -m kadlocksizer proof
+
+VARIANT := tests/cases/variant_tripler.toml
+
+build/variant/sizes.tcl: $(VARIANT) kadlocksizer/sizes.py $(VENV)/.installed
+	$(PY) -m kadlocksizer sizes-tcl --sizes $(VARIANT) --out $@
+
+build/variant/ring.spice: xschem/ring.sch xschem/ring.sym xschem/xschemrc build/variant/sizes.tcl
+	$(call netlist,build/variant/sizes.tcl)
+
+proof-variant: build/variant/ring.spice $(VENV)/.installed
+	$(PY) -m kadlocksizer proof --sizes $(VARIANT) --netlist build/variant/ring.spice \
+		--work build/proof_variant --out runs/variant
 
 # SIGN-OFF
 signoff: views

@@ -1,6 +1,6 @@
 ring free-running frequency, core level and start from enable
 
-.param core_current = 195u
+.param core_current = 250u
 
 * SUPPLIES AND ENABLE
 Vvdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ xring vdd vss en core stage1_a stage1_b stage3_a stage3_b ring
 .control
 set num_threads=1
 set names = ( low high )
-set currents = ( 100u 195u )
+set currents = ( 100u 250u )
 let index = 0
 
 foreach name $names

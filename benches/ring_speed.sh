@@ -17,7 +17,7 @@ ring speed, $length ns
 Vvdd vdd 0 1.8
 Vvss vss 0 0
 Ven en 0 pwl(0 0 3n 0 3.05n 1.8)
-Icore vdd core pwl(0 0 3n 0 3.05n 195u)
+Icore vdd core pwl(0 0 3n 0 3.05n 250u)
 Cload_a stage3_a vss 2f
 Cload_b stage3_b vss 2f
 xring vdd vss en core stage1_a stage1_b stage3_a stage3_b ring

@@ -45,6 +45,33 @@ def command_evaluate(args):
               file=sys.stderr)
 
 
+def command_proof(args):
+    from kadlocksizer import evaluate, proof
+
+    targets = evaluate.load_targets(args.targets)
+    sizes = sizes_module.load(args.sizes, targets["tool.kit"])
+    workers = args.workers or targets["tool.workers"]
+    reports = evaluate.evaluate(targets, sizes, args.netlist, Path(args.work) / "measure")
+    edges = proof.prove(targets, sizes, args.netlist, reports, Path(args.work) / "sweeps", workers,
+                        lambda text: print(text, file=sys.stderr, flush=True))
+    rows = proof.table_rows(edges, reports)
+    command = " ".join(["kadlocksizer", *args.argv])
+    _write(Path(args.out) / "proof.csv", proof.report_csv(rows))
+    _write(Path(args.out) / "proof.md", proof.report_markdown(rows, command))
+    if not proof.passed(edges):
+        misses = [f"{row['corner']} {row['edge']} {row['verdict']}" for row in rows if row["verdict"] != "pass"]
+        raise proof.ProofError("the proof failed: " + ", ".join(misses))
+    print("kadlocksizer: the proof passed at every corner", file=sys.stderr)
+
+
+def tool_arguments(command, work):
+    command.add_argument("--targets", default="design/targets.toml")
+    command.add_argument("--sizes", default="design/tripler.toml")
+    command.add_argument("--netlist", default="build/xschem/ring.spice")
+    command.add_argument("--work", default=work)
+    command.add_argument("--out", default="runs")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="kadlocksizer")
     top.add_argument("--kit", default="sky130A")
@@ -62,12 +89,13 @@ def parser():
     layout.set_defaults(run=command_layout)
 
     evaluate = commands.add_parser("evaluate", help="measure the ring and clipper at each corner and predict the band")
-    evaluate.add_argument("--targets", default="design/targets.toml")
-    evaluate.add_argument("--sizes", default="design/tripler.toml")
-    evaluate.add_argument("--netlist", default="build/xschem/ring.spice")
-    evaluate.add_argument("--work", default="build/tool")
-    evaluate.add_argument("--out", default="runs")
+    tool_arguments(evaluate, "build/tool")
     evaluate.set_defaults(run=command_evaluate)
+
+    proof = commands.add_parser("proof", help="compare predicted lock edges with stepped transient sweeps")
+    tool_arguments(proof, "build/proof")
+    proof.add_argument("--workers", type=int, default=0)
+    proof.set_defaults(run=command_proof)
 
     ci_time = commands.add_parser("ci-time", help="write each signoff check's seconds as CSV")
     ci_time.add_argument("--report", default="build/signoff/tripler/report.json")

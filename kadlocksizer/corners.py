@@ -1,10 +1,10 @@
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from kadlocksizer.errors import ToolError
+from kadlocksizer.files import read_toml
 
 KIT_LIBRARIES = {"sky130A": "libs.tech/combined/sky130.lib.spice"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -28,13 +28,7 @@ class Corner:
 
 
 def load(path):
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CornerError(f"{path}: cannot read the corners ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: not valid TOML ({error})") from error
+    table = read_toml(path, "corners", CornerError)
     entries = table.get("corner")
     if not entries:
         raise CornerError(f"{path}: no [[corner]] entries")

@@ -1,7 +1,4 @@
-import csv
-import io
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +6,7 @@ from pathlib import Path
 from kadlocksizer import corners as corners_module
 from kadlocksizer import fourier, lockrange, measure
 from kadlocksizer.errors import ToolError
+from kadlocksizer.files import csv_text, read_toml
 
 
 class TargetError(ToolError):
@@ -36,13 +34,7 @@ TARGET_KEYS = {
 
 
 def load_targets(path):
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise TargetError(f"{path}: cannot read the targets ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise TargetError(f"{path}: not valid TOML ({error})") from error
+    table = read_toml(path, "targets", TargetError)
     targets = {}
     for key, kind in TARGET_KEYS.items():
         node = table
@@ -78,6 +70,7 @@ class CornerReport:
     smallest: fourier.Harmonics
     largest: fourier.Harmonics
     offset: float
+    centre_shift: float
     band: lockrange.Band
     required: float
     shortfall: float
@@ -105,7 +98,8 @@ def evaluate_corner(corner, targets, sizes, netlist, folder, say):
         f"I3/I1 {largest.ratio:.3f} at the largest")
 
     shifted = measure.free_running(corner, kit, netlist, clipper, free.core_current, load, folder / "offset", own.i0)
-    offset = abs(shifted.f0 / free.f0 - 1)
+    centre_shift = shifted.f0 / free.f0 - 1
+    offset = abs(centre_shift)
 
     loop = measure.loop(corner, kit, netlist, clipper, free, load, folder / "loop")
     say(f"{corner.name}: Q {loop.q:.3f}, loop phase closes at {loop.f_close / 1e9:.4f} GHz")
@@ -118,7 +112,8 @@ def evaluate_corner(corner, targets, sizes, netlist, folder, say):
     return CornerReport(
         corner=corner.name, core_current=free.core_current, f0=free.f0, core_voltage=free.core_voltage,
         stage1_voltage=free.stage1_voltage, i_osc=free.i_osc, q=loop.q, loop_close=loop.f_close, loop_gain=loop.gain,
-        amplitude=reference * gain, own=own, smallest=smallest, largest=largest, offset=offset, band=band,
+        amplitude=reference * gain, own=own, smallest=smallest, largest=largest, offset=offset,
+        centre_shift=centre_shift, band=band,
         required=required, shortfall=max(0.0, required - band.narrower),
     )
 
@@ -166,12 +161,8 @@ COLUMNS = [
 
 
 def report_csv(reports):
-    text = io.StringIO()
-    writer = csv.writer(text, lineterminator="\n")
-    writer.writerow([name for name, _, _ in COLUMNS])
-    for report in reports:
-        writer.writerow([form.format(value(report)) for _, form, value in COLUMNS])
-    return text.getvalue()
+    return csv_text([name for name, _, _ in COLUMNS],
+                    [[form.format(value(report)) for _, form, value in COLUMNS] for report in reports])
 
 
 def report_markdown(reports, command):

@@ -31,21 +31,45 @@ METAL_SURROUND = (60, 30)
 GATE_EXTENSION = 130
 MIN_EFFECTIVE_LENGTH = 185
 GATE_TO_POLY_CONTACT = {"nfet": 275, "pfet": 320}
+STRIP_OVERHANG = 20
 
 # ROUTING RULES
-STRIP = 230
+WIRE = 140
+BAR = 230
 VIA = 260
 VIA_PAD = 320
-LANE = 260
-LANE_PITCH = 460
-PAD_TO_LANE = 420
-RAIL_CLEARANCE = 350
+METAL_SPACE = 140
+LI_SPACE = 170
 TAP = 410
 RING_LI = 330
 RING_METAL = 290
 RING_CLEARANCE = 500
 WELL_SURROUND = 180
+WELL_TO_NDIFF = 340
+POLY_CONTACT_TO_DIFF = 190
 GAP = 300
+CORE_RAIL = 400
+DRAIN_CONTACT = 140
+
+# TRACKS
+# A stage net runs in metal2 along its own ring's half and crosses the axis to the coupler of the other
+# ring. Its level is the row of gate contacts of the nfets or pfets, or a depth into the nfet row or a
+# height over the pfet row, where it taps the drain strips. A net may cross at another level than it runs,
+# from its own coupler's gate; stage 1 does so, so that both rings' runs share the nfets' gate row.
+LEVELS = {"nfet": (600, 1050), "pfet": (600, 1670)}
+STAGE_TRACKS = {
+    "stage1_a": (("nfet", "pads"), ("nfet", "pads")),
+    "stage1_b": (("nfet", "pads"), ("pfet", "pads")),
+    "stage2_a": (("nfet", 0), ("nfet", 0)),
+    "stage2_b": (("nfet", 1), ("nfet", 1)),
+    "stage3_a": (("pfet", 0), ("pfet", 0)),
+    "stage3_b": (("pfet", 1), ("pfet", 1)),
+}
+RESET_DROP = 900
+
+# Columns of ring A from the axis outward. Ring B is the mirror image.
+COLUMN_ORDER = ("coupler_{}1", "coupler_{}2", "coupler_{}3", "inverter_{}2", "inverter_{}3", "inverter_{}1",
+                "hold_{}")
 
 
 @dataclass
@@ -58,6 +82,7 @@ class Mosfet:
     length: int
     fingers: int
     gate_side: str
+    strips_in_li: bool = True
     x: int = 0
     y: int = 0
 
@@ -68,8 +93,13 @@ class Mosfet:
     @property
     def generator_parameters(self):
         top = int(self.gate_side == "top")
-        return (f"w {self.width / 1000:g} l {self.length / 1000:g} nf {self.fingers} "
-                f"topc {top} botc {1 - top} guard 0 min_allc 0")
+        parameters = (f"w {self.width / 1000:g} l {self.length / 1000:g} nf {self.fingers} "
+                      f"topc {top} botc {1 - top} guard 0 min_allc 0")
+        # Metal1 over every strip would couple each drain to the sources beside it, so the ring's devices
+        # keep their strips and gate contacts in li and the wiring takes them up only where it needs them.
+        if self.strips_in_li:
+            parameters += " viasrc 0 viadrn 0 viagate 0"
+        return parameters
 
     # GENERATOR GEOMETRY
     @property
@@ -123,6 +153,9 @@ class Mosfet:
     def half_extent(self):
         return self.strips[-1] - self.x + CONTACT // 2 + DIFF_SURROUND
 
+    def covers(self, y):
+        return self.bottom - STRIP_OVERHANG + CONTACT // 2 <= y <= self.top + STRIP_OVERHANG - CONTACT // 2
+
     def place_top(self, x, top):
         self.x = x
         self.y = top - self._finger_centre_y - self.width // 2
@@ -134,55 +167,51 @@ class Mosfet:
 
 @dataclass
 class Column:
-    """A pfet over an nfet with a drain line and a gate line each, drawn as in ring B and mirrored for ring A."""
+    """A pfet over an nfet, drawn for ring A left of the axis (side -1) and mirrored for ring B (side +1).
+
+    The gate is taken up on the outermost strip at the gate's end of the column, a source strip, and the
+    drains are the strips an odd number of places from it."""
 
     name: str
     pfet: Mosfet | None
     nfet: Mosfet | None
-    mirrored: bool
-    gate_offset: int = 0
-    tied: str = ""
+    side: int
+    drain: str = ""
+    gate: str = ""
+    gate_inward: bool = True
     x: int = 0
 
     @property
     def devices(self):
         return [device for device in (self.pfet, self.nfet) if device]
 
-    @property
-    def gate_line_devices(self):
-        return [device for device in self.devices if device.kind != self.tied]
+    def device(self, kind):
+        return self.pfet if kind == "pfet" else self.nfet
 
-    def _outward(self, offset):
-        return self.x - offset if self.mirrored else self.x + offset
+    @property
+    def extent(self):
+        return max(device.half_extent for device in self.devices)
+
+    def _gate_index(self, device):
+        return device.fingers if (self.side < 0) == self.gate_inward else 0
+
+    def gate_strip(self, device):
+        return device.strips[self._gate_index(device)]
 
     def drain_strips(self, device):
-        indices = [index for index in range(device.fingers + 1) if index % 2 != device.fingers % 2]
-        if self.mirrored:
-            indices = [device.fingers - index for index in indices]
-        return [device.strips[index] for index in indices]
+        gate = self._gate_index(device)
+        return [x for index, x in enumerate(device.strips) if (index - gate) % 2]
 
     def source_strips(self, device):
-        drains = self.drain_strips(device)
-        return [strip for strip in device.strips if strip not in drains]
+        gate = self._gate_index(device)
+        return [x for index, x in enumerate(device.strips) if not (index - gate) % 2]
 
-    @property
-    def drain_x(self):
-        device = self.devices[0]
-        strips = self.drain_strips(device)
-        return min(strips) if self.mirrored else max(strips)
+    def outer_source(self, device):
+        strips = self.source_strips(device)
+        return min(strips) if self.side < 0 else max(strips)
 
-    @property
-    def gate_x(self):
-        device = self.devices[0]
-        reach = device.strips[-1] - device.x + self.gate_offset
-        return self._outward(reach)
-
-    @property
-    def extents(self):
-        device = self.devices[0]
-        inner = device.half_extent
-        outer = max(device.half_extent, device.strips[-1] - device.x + self.gate_offset + VIA_PAD // 2)
-        return (outer, inner) if self.mirrored else (inner, outer)
+    def spine_x(self, device):
+        return min(self.drain_strips(device), key=lambda x: abs(x - self.x))
 
 
 @dataclass
@@ -206,22 +235,35 @@ class Drawing:
             else:
                 self.centred(layer, x, y, VIA_PAD, VIA)
 
+    def contact(self, x, y):
+        """li to metal1."""
+        self.centred("viali", x, y, CONTACT, CONTACT)
+        self.centred("metal1", x, y, BAR, BAR + 2 * METAL_SURROUND[1])
+
+    def tap(self, x, y, metal1="v", metal2="v"):
+        """A strip in li taken up to metal2."""
+        self.centred("viali", x, y, CONTACT, CONTACT)
+        self.via(x, y, metal1, metal2)
+
     def vertical(self, layer, x, y1, y2, width=VIA):
         self.rect(layer, x - width // 2, y1, x + width // 2, y2)
 
     def horizontal(self, layer, y, x1, x2, height=VIA):
         self.rect(layer, x1, y - height // 2, x2, y + height // 2)
 
-    def ring(self, diffusion, contact, x1, y1, x2, y2):
-        """A closed tap ring with contacts, li and metal1 on the centre line of each side; returns that line."""
+    def ring(self, diffusion, contact, x1, y1, x2, y2, bare=()):
+        """A closed tap ring with contacts and li all round, and metal1 on the centre line of each side not in
+        `bare`; returns that line."""
         left, bottom, right, top = x1 + TAP // 2, y1 + TAP // 2, x2 - TAP // 2, y2 - TAP // 2
-        for layer, width in ((diffusion, TAP), ("locali", RING_LI), (contact, CONTACT), ("viali", CONTACT),
-                             ("metal1", RING_METAL)):
-            half = width // 2
-            self.rect(layer, left - half, bottom - half, right + half, bottom + half)
-            self.rect(layer, left - half, top - half, right + half, top + half)
-            self.rect(layer, left - half, bottom - half, left + half, top + half)
-            self.rect(layer, right - half, bottom - half, right + half, top + half)
+        sides = {"bottom": (left, bottom, right, bottom), "top": (left, top, right, top),
+                 "left": (left, bottom, left, top), "right": (right, bottom, right, top)}
+        for name, (sx1, sy1, sx2, sy2) in sides.items():
+            layers = [(diffusion, TAP), ("locali", RING_LI), (contact, CONTACT)]
+            if name not in bare:
+                layers += [("viali", CONTACT), ("metal1", RING_METAL)]
+            for layer, width in layers:
+                half = width // 2
+                self.rect(layer, sx1 - half, sy1 - half, sx2 + half, sy2 + half)
         return left, bottom, right, top
 
 
@@ -242,182 +284,282 @@ def _ring_devices(sizes):
         own_length = nm(ring[f"{group}.{kind}_length"]) if f"{group}.{kind}_length" in ring else length
         return Mosfet(name, kind, width, own_length, fingers, gate_side)
 
-    def pair(name, group, mirrored, gate_offset=0, tied=""):
+    def pair(name, group, side, **nets):
         return Column(name, mosfet(f"{name}_p", "pfet", group, "bottom"),
-                      mosfet(f"{name}_n", "nfet", group, "top"), mirrored, gate_offset, tied)
+                      mosfet(f"{name}_n", "nfet", group, "top"), side, **nets)
 
     columns = {}
-    for side, mirrored in (("a", True), ("b", False)):
+    for ring_name, other, side in (("a", "b", -1), ("b", "a", 1)):
         for stage in (1, 2, 3):
-            columns[f"coupler_{side}{stage}"] = pair(f"coupler_{side}{stage}", "coupler", mirrored)
-        for stage in (1, 2, 3):
-            columns[f"inverter_{side}{stage}"] = pair(f"inverter_{side}{stage}", "inverter", mirrored)
-    # The dummies of the hold devices have their gates tied to the nearest ring.
-    columns["hold_a"] = pair("hold_a", "hold", True, tied="pfet")
-    columns["hold_b"] = pair("hold_b", "hold", False, tied="nfet")
-    # The enable column's gate line steps out so that en and reset can share lane 0.
-    columns["enable"] = pair("enable", "enable_inverter", False, gate_offset=180)
-    columns["core_switch"] = Column("core_switch", None, mosfet("core_switch_n", "nfet", "core_switch", "top"), True)
-    decap = Mosfet("decap", "nfet", nm(ring["decap.nfet_width"]), nm(ring["decap.nfet_length"]), 1, "bottom")
+            previous = (stage - 2) % 3 + 1
+            columns[f"coupler_{ring_name}{stage}"] = pair(
+                f"coupler_{ring_name}{stage}", "coupler", side, drain=f"stage{stage}_{other}",
+                gate=f"stage{stage}_{ring_name}", gate_inward=False)
+            columns[f"inverter_{ring_name}{stage}"] = pair(
+                f"inverter_{ring_name}{stage}", "inverter", side, drain=f"stage{stage}_{ring_name}",
+                gate=f"stage{previous}_{ring_name}")
+        columns[f"hold_{ring_name}"] = pair(f"hold_{ring_name}", "hold", side, drain=f"stage1_{ring_name}",
+                                            gate_inward=False)
+    columns["enable"] = pair("enable", "enable_inverter", 1, drain="reset", gate="en")
+    columns["core_switch"] = Column("core_switch", None, mosfet("core_switch_n", "nfet", "core_switch", "top"), -1,
+                                    drain="core", gate="reset")
+    decap = Mosfet("decap", "nfet", nm(ring["decap.nfet_width"]), nm(ring["decap.nfet_length"]), 1, "bottom",
+                   strips_in_li=False)
     return columns, decap
 
 
-def _gate_pad(drawing, device, via_x=None):
+def _gate_pad(drawing, device, reach):
+    """Joins the fingers' gate contacts in poly and li, with li out to x = reach."""
     y = device.pad_y
     left, right = device.gates[0] - device.pad_half, device.gates[-1] + device.pad_half
-    metal = METAL_SURROUND[0] - POLY_SURROUND
     if device.fingers > 1:
         drawing.rect("poly", left, y - CONTACT // 2 - POLY_SURROUND, right, y + CONTACT // 2 + POLY_SURROUND)
-        drawing.rect("locali", left, y - CONTACT // 2, right, y + CONTACT // 2)
-        drawing.rect("metal1", left - metal, y - CONTACT // 2 - METAL_SURROUND[1],
-                     right + metal, y + CONTACT // 2 + METAL_SURROUND[1])
-    if via_x is None:
-        # A pad tied through li still needs metal1 of the minimum area.
-        drawing.horizontal("metal1", y, left - 35, right + 35)
-    else:
-        reach = (min(left - metal, via_x - VIA_PAD // 2), max(right + metal, via_x + VIA_PAD // 2))
-        drawing.horizontal("metal1", y, *reach)
-        drawing.via(via_x, y, metal1="h")
+    drawing.horizontal("locali", y, min(left, reach - CONTACT // 2), max(right, reach + CONTACT // 2), CONTACT)
 
 
-def _drain_vias(drawing, column, device):
-    y = device.top - VIA_PAD // 2 if device.kind == "nfet" else device.bottom + VIA_PAD // 2
-    strips = column.drain_strips(device)
-    for x in strips:
-        drawing.via(x, y)
-    if len(strips) > 1:
-        drawing.horizontal("metal2", y, min(strips) - VIA // 2, max(strips) + VIA // 2)
-    return y
+def _tie_gate(drawing, column, device):
+    """Ties a dummy's gate in li to its outer source strip."""
+    x = column.outer_source(device)
+    y = device.pad_y
+    _gate_pad(drawing, device, x)
+    end = device.top + STRIP_OVERHANG if device.gate_side == "top" else device.bottom - STRIP_OVERHANG
+    drawing.vertical("locali", x, min(y, end), max(y, end), CONTACT)
 
 
-def _source_straps(drawing, column, device, to_y):
-    for x in column.source_strips(device):
-        drawing.vertical("metal1", x, min(device.bottom, to_y), max(device.top, to_y), STRIP)
+def _level_y(level, nfet_top, pfet_bottom, pads):
+    row, index = level
+    if index == "pads":
+        return pads[row]
+    if row == "nfet":
+        return nfet_top - LEVELS[row][index]
+    return pfet_bottom + LEVELS[row][index]
 
 
 def ring_layout(sizes):
     columns, decap = _ring_devices(sizes)
     drawing = Drawing()
     enable, switch = columns["enable"], columns["core_switch"]
+    ring_columns = [column for name, column in columns.items() if name.startswith(("coupler", "inverter"))]
+    stage_columns = ring_columns + [columns["hold_a"], columns["hold_b"]]
 
     # COLUMN PLACEMENT
-    switch.x = enable.x - enable.extents[0] - GAP - switch.extents[1]
-    edge = switch.x - switch.extents[0]
-    for name in ("coupler_b1", "coupler_b2", "coupler_b3", "inverter_b1", "inverter_b2", "inverter_b3", "hold_b"):
-        column, twin = columns[name], columns[name.replace("_b", "_a")]
-        column.x = -edge + GAP + column.extents[0]
+    edge = GAP // 2
+    for pattern in COLUMN_ORDER:
+        column, twin = columns[pattern.format("a")], columns[pattern.format("b")]
+        column.x = -(edge + column.extent)
         twin.x = -column.x
-        edge = twin.x - twin.extents[0]
-    reach = max(-edge, enable.x + enable.extents[1])
+        edge += 2 * column.extent + GAP
+    switch.x = -(edge + switch.extent)
+    enable.x = edge + enable.extent
+    reach = edge + max(switch.extent, enable.extent) * 2
 
     # HEIGHTS
-    nfet_top = TAP + GAP + max(column.nfet.width for column in columns.values() if column.nfet)
+    # The reset track runs under the nfets, well below the stage tracks in them.
+    nfets = [column.nfet for column in columns.values() if column.nfet]
+    deepest = max(device.width for device in nfets if device is not switch.nfet)
+    nfet_top = TAP + GAP + max(device.width for device in nfets)
+    ring_metal_top = TAP // 2 + RING_METAL // 2
+    nfet_top = max(nfet_top, ring_metal_top + METAL_SPACE + VIA_PAD // 2 + RESET_DROP + deepest)
+    reset_y = nfet_top - deepest - RESET_DROP
     nfet_pad = nfet_top + GATE_TO_POLY_CONTACT["nfet"]
-    lanes = [nfet_pad + PAD_TO_LANE + index * LANE_PITCH for index in range(10)]
-    well_bottom = lanes[-1] + RING_CLEARANCE
-    pfet_bottom = well_bottom + TAP + RING_CLEARANCE + GATE_TO_POLY_CONTACT["pfet"]
-    core_rail = pfet_bottom + max(column.pfet.width for column in columns.values() if column.pfet) + RAIL_CLEARANCE
-    well_top = core_rail + RING_CLEARANCE + TAP
-    decap_bottom = well_top + RING_CLEARANCE + GATE_TO_POLY_CONTACT["nfet"]
-    substrate_top = decap_bottom + decap.width + GAP + TAP
+    well_bottom = max(nfet_top + WELL_TO_NDIFF + WELL_SURROUND, nfet_pad + CONTACT // 2 + POLY_CONTACT_TO_DIFF)
+    pfet_pad = well_bottom + TAP + POLY_CONTACT_TO_DIFF + CONTACT // 2
+    pfet_bottom = pfet_pad + GATE_TO_POLY_CONTACT["pfet"]
+    pads = {"nfet": nfet_pad, "pfet": pfet_pad}
 
     for column in columns.values():
         if column.pfet:
             column.pfet.place_bottom(column.x, pfet_bottom)
         if column.nfet:
             column.nfet.place_top(column.x, nfet_top)
+
+    pfet_top = max(column.pfet.top for column in ring_columns)
+    core_low = pfet_top + STRIP_OVERHANG + LI_SPACE
+    core_y = core_low + CORE_RAIL // 2
+    well_top = core_low + CORE_RAIL + LI_SPACE + TAP
+    decap_bottom = well_top + RING_CLEARANCE + GATE_TO_POLY_CONTACT["nfet"]
+    substrate_top = decap_bottom + decap.width + GAP + TAP
     decap.place_bottom(0, decap_bottom)
 
     # GUARD RINGS
+    # The bottom side of the well's ring has no metal1, so that the spines cross it.
     drawing.section = "guard rings"
     well_side = reach + RING_CLEARANCE + TAP
-    well = drawing.ring("nsubdiff", "nsubdiffcont", -well_side, well_bottom, well_side, well_top)
+    well = drawing.ring("nsubdiff", "nsubdiffcont", -well_side, well_bottom, well_side, well_top, bare=("bottom",))
     drawing.rect("nwell", -well_side - WELL_SURROUND, well_bottom - WELL_SURROUND,
                  well_side + WELL_SURROUND, well_top + WELL_SURROUND)
     substrate_side = well_side + WELL_SURROUND + GAP + TAP
     substrate = drawing.ring("psubdiff", "psubdiffcont", -substrate_side, 0, substrate_side, substrate_top)
 
-    # GATES
-    drawing.section = "gates"
-    for column in columns.values():
-        for device in column.devices:
-            _gate_pad(drawing, device, column.gate_x if device in column.gate_line_devices else None)
-        ends = [device.pad_y for device in column.gate_line_devices]
-        if len(ends) == 1:
-            ends.append(lanes[0])
-        drawing.vertical("metal2", column.gate_x, min(ends) - VIA_PAD // 2, max(ends) + VIA_PAD // 2)
-    tie = columns["hold_a"].pfet
-    drawing.rect("locali", well[0], tie.pad_y - 85, tie.gates[0], tie.pad_y + 85)
-    tie = columns["hold_b"].nfet
-    drawing.rect("locali", tie.gates[-1], tie.pad_y - 85, substrate[2], tie.pad_y + 85)
+    # SHARED SPINES
+    # An inverter whose gate is the drain of its inward neighbour takes its gate from that drain spine, and
+    # the hold's drains join the drain spine of its inward neighbour.
+    order = [[columns[pattern.format(ring_name)] for pattern in COLUMN_ORDER] for ring_name in "ab"]
+    gate_feeds, drain_feeds = {}, {}
+    for ring_order in order:
+        for inner, outer in zip(ring_order, ring_order[1:]):
+            if outer.name.startswith("inverter") and outer.gate == inner.drain:
+                gate_feeds[outer.name] = inner
+            if outer.name.startswith("hold") and outer.drain == inner.drain:
+                drain_feeds[outer.name] = inner
 
     # DRAINS
+    # A drain spine in metal1 joins the ends of the drain strips across the gap.
     drawing.section = "drains"
-    for column in columns.values():
-        ends = [_drain_vias(drawing, column, device) for device in column.devices]
-        drawing.vertical("metal2", column.drain_x, min(ends) - VIA_PAD // 2, max(ends) + VIA_PAD // 2)
-    drawing.vertical("metal2", switch.drain_x, switch.nfet.top - VIA_PAD // 2, core_rail + VIA // 2)
+    spines = {}
+    for column in stage_columns + [enable]:
+        ends = []
+        for device in column.devices:
+            y = device.top - DRAIN_CONTACT if device.kind == "nfet" else device.bottom + DRAIN_CONTACT
+            strips = column.drain_strips(device)
+            for x in strips:
+                drawing.contact(x, y)
+            if len(strips) > 1:
+                drawing.horizontal("metal1", y, min(strips), max(strips), BAR)
+            ends.append((column.spine_x(device), y))
+        (nx, ny), (px, py) = sorted(ends, key=lambda end: end[1])
+        spines[column.name] = {"nfet": (nx, ny), "pfet": (px, py)}
+    for column in stage_columns + [enable]:
+        if column.name in drain_feeds:
+            spine = spines[drain_feeds[column.name].name]
+            for row, (x, y) in spines[column.name].items():
+                drawing.horizontal("metal1", y, min(x, spine[row][0]), max(x, spine[row][0]), WIRE)
+            spines[column.name] = spine
+            continue
+        (nx, ny), (px, py) = spines[column.name]["nfet"], spines[column.name]["pfet"]
+        middle = snap((ny + py) / 2)
+        drawing.vertical("metal1", nx, ny, middle + WIRE // 2, WIRE)
+        drawing.horizontal("metal1", middle, min(nx, px) - WIRE // 2, max(nx, px) + WIRE // 2, WIRE)
+        drawing.vertical("metal1", px, middle - WIRE // 2, py, WIRE)
+
+    # GATES
+    # A gate spine in metal1 rises from the nfet's gate contacts to the pfet's over the outer source strip.
+    drawing.section = "gates"
+    for column in ring_columns + [enable]:
+        x = column.gate_strip(column.nfet)
+        for device in column.devices:
+            _gate_pad(drawing, device, x)
+            drawing.contact(x, device.pad_y)
+            if column.name in gate_feeds:
+                spine = spines[gate_feeds[column.name].name][device.kind][0]
+                drawing.horizontal("metal1", device.pad_y, min(x, spine), max(x, spine), WIRE)
+        if column.name not in gate_feeds:
+            drawing.vertical("metal1", x, nfet_pad, pfet_pad, WIRE)
+    for name, tied in (("hold_a", "pfet"), ("hold_b", "nfet")):
+        column = columns[name]
+        for device in column.devices:
+            if device.kind == tied:
+                _tie_gate(drawing, column, device)
+            else:
+                x = column.outer_source(device)
+                _gate_pad(drawing, device, x)
+                drawing.contact(x, device.pad_y)
+    hold = columns["hold_b"].pfet
+    drawing.horizontal("metal1", hold.pad_y, columns["hold_b"].outer_source(hold), enable.gate_strip(enable.pfet), BAR)
+    x = switch.gate_strip(switch.nfet)
+    _gate_pad(drawing, switch.nfet, x)
+    drawing.contact(x, switch.nfet.pad_y)
+
+    # STAGE TRACKS
+    drawing.section = "stage tracks"
+    boxes = {}
+    for net, (run, crossing) in STAGE_TRACKS.items():
+        side = -1 if net.endswith("_a") else 1
+        own_coupler = next(column for column in ring_columns if column.gate == net and column.side == side
+                           and column.name.startswith("coupler"))
+        segments = {run: [], crossing: []}
+        for column in stage_columns:
+            level = run if column.side == side else crossing
+            if column.drain == net and column.name not in drain_feeds:
+                segments[level].append(("drain", column))
+            if column.gate == net and column.name not in gate_feeds:
+                segments[level].append(("gate", column))
+        if crossing != run:
+            segments[crossing].append(("gate", own_coupler))
+        for level, terminals in segments.items():
+            y = _level_y(level, nfet_top, pfet_bottom, pads)
+            row, index = level
+            xs = []
+            for kind, column in terminals:
+                device = column.device(row)
+                if kind == "gate":
+                    x = column.gate_strip(device)
+                    drawing.vertical("metal1", x, min(y, device.pad_y), max(y, device.pad_y), WIRE)
+                    drawing.via(x, y, metal2="v" if index == "pads" else "h")
+                    xs.append(x)
+                elif index == "pads":
+                    x, end = spines[column.name][row]
+                    drawing.vertical("metal1", x, min(y, end), max(y, end), VIA)
+                    drawing.via(x, y)
+                    xs.append(x)
+                else:
+                    for x in column.drain_strips(device):
+                        if not device.covers(y):
+                            raise SizeError(f"ring: the {net} track misses the drain of {device.name}")
+                        drawing.tap(x, y, metal1="h", metal2="h")
+                        xs.append(x)
+            box = (min(xs) - VIA // 2, y - WIRE // 2, max(xs) + VIA // 2, y + WIRE // 2)
+            drawing.rect("metal2", *box)
+            boxes.setdefault(net, box)
+
+    # RESET AND ENABLE
+    drawing.section = "reset"
+    hold = columns["hold_a"].nfet
+    stubs = [columns["hold_a"].outer_source(hold), switch.gate_strip(switch.nfet)]
+    for x, device in zip(stubs, (hold, switch.nfet)):
+        drawing.vertical("metal1", x, reset_y, device.pad_y, WIRE)
+        drawing.via(x, reset_y, metal2="h")
+    drain = enable.drain_strips(enable.nfet)[0]
+    drawing.vertical("locali", drain, reset_y - CONTACT // 2, enable.nfet.bottom, CONTACT)
+    drawing.tap(drain, reset_y, metal2="h")
+    reset_box = (min(stubs) - VIA_PAD // 2, reset_y - WIRE // 2, drain + VIA_PAD // 2, reset_y + WIRE // 2)
+    drawing.rect("metal2", *reset_box)
 
     # SOURCES AND RAILS
     drawing.section = "sources and rails"
-    core_sources = []
-    for name, column in columns.items():
+    for column in columns.values():
         if column.nfet:
-            _source_straps(drawing, column, column.nfet, substrate[1])
+            for x in column.source_strips(column.nfet):
+                drawing.vertical("locali", x, substrate[1], column.nfet.bottom, CONTACT)
         if column.pfet:
-            if name.startswith(("inverter", "coupler")):
-                _source_straps(drawing, column, column.pfet, core_rail + VIA_PAD // 2)
-                for x in column.source_strips(column.pfet):
-                    drawing.via(x, core_rail, metal2="h")
-                    core_sources.append(x)
-            else:
-                _source_straps(drawing, column, column.pfet, well[3])
-    drawing.horizontal("metal2", core_rail, min(core_sources) - VIA_PAD // 2, max(core_sources) + VIA_PAD // 2)
-    for x in decap.strips:
-        drawing.vertical("metal1", x, decap.bottom, substrate[3], STRIP)
-    drawing.via(0, decap.pad_y, metal1="h")
-    drawing.vertical("metal2", 0, core_rail - VIA // 2, decap.pad_y + VIA_PAD // 2)
+            rail = core_low if column in ring_columns else well[3]
+            for x in column.source_strips(column.pfet):
+                drawing.vertical("locali", x, column.pfet.top, rail + CONTACT // 2, CONTACT)
+    core_sources = [x for column in ring_columns for x in column.source_strips(column.pfet)]
+    core_left, core_right = min(core_sources) - CONTACT // 2, max(core_sources) + CONTACT // 2
+    drawing.rect("locali", core_left, core_low, core_right, core_low + CORE_RAIL)
+    drawing.rect("metal1", core_left, core_low, core_right, core_low + CORE_RAIL)
+    drawing.horizontal("viali", core_y, core_left + CONTACT, core_right - CONTACT, CONTACT)
 
-    # LANES
-    drawing.section = "lanes"
-    segments = [
-        ("reset", 0, [columns["hold_a"].gate_x, switch.gate_x, enable.drain_x]),
-        ("en", 0, [enable.gate_x, columns["hold_b"].gate_x]),
-    ]
-    for stage in (1, 2, 3):
-        following = stage % 3 + 1
-        for side in ("a", "b"):
-            xs = [columns[f"inverter_{side}{stage}"].drain_x, columns[f"inverter_{side}{following}"].gate_x,
-                  columns[f"coupler_{side}{stage}"].gate_x]
-            if stage == 1:
-                xs.append(columns[f"hold_{side}"].drain_x)
-            segments.append((f"stage{stage}_{side}", stage, xs))
-        segments.append((f"stage{stage}_b", 2 + 2 * stage,
-                         [columns[f"coupler_a{stage}"].drain_x, columns[f"coupler_b{stage}"].gate_x]))
-        segments.append((f"stage{stage}_a", 3 + 2 * stage,
-                         [columns[f"coupler_b{stage}"].drain_x, columns[f"coupler_a{stage}"].gate_x]))
-    boxes = {}
-    for net, lane, xs in segments:
-        y = lanes[lane]
-        box = (min(xs) - VIA_PAD // 2, y - LANE // 2, max(xs) + VIA_PAD // 2, y + LANE // 2)
-        drawing.rect("metal1", *box)
-        boxes.setdefault(net, box)
-        for x in xs:
-            drawing.via(x, y, metal1="h")
+    drain = switch.drain_strips(switch.nfet)[0]
+    y = switch.nfet.top - VIA_PAD // 2
+    drawing.tap(drain, y)
+    drawing.vertical("metal2", drain, y, core_y + VIA // 2, VIA)
+    drawing.horizontal("metal2", core_y, drain - VIA // 2, core_left + VIA_PAD, VIA)
+    drawing.via(core_left + VIA_PAD // 2, core_y, metal1="h", metal2="h")
+
+    for x in decap.strips:
+        drawing.vertical("metal1", x, decap.bottom, substrate[3], BAR)
+    drawing.via(0, decap.pad_y, metal1="h")
+    drawing.via(0, core_y, metal1="h")
+    drawing.vertical("metal2", 0, core_y - VIA // 2, decap.pad_y + VIA_PAD // 2)
 
     # LABELS
     left, bottom, right, top = well
+    en = enable.gate_strip(enable.nfet)
     ports = {
         "vdd": ("metal1", left, top - RING_METAL // 2, right, top + RING_METAL // 2),
         "vss": ("metal1", substrate[0], substrate[1] - RING_METAL // 2, substrate[2], substrate[1] + RING_METAL // 2),
-        "core": ("metal2", min(core_sources), core_rail - VIA // 2, max(core_sources), core_rail + VIA // 2),
+        "en": ("metal1", en - WIRE // 2, nfet_pad, en + WIRE // 2, pfet_pad),
+        "core": ("metal1", core_left, core_low, core_right, core_low + CORE_RAIL),
     }
-    for net in ("en", "stage1_a", "stage1_b", "stage3_a", "stage3_b"):
-        ports[net] = ("metal1", *boxes[net])
+    for net in ("stage1_a", "stage1_b", "stage3_a", "stage3_b"):
+        ports[net] = ("metal2", *boxes[net])
     for net in PORTS["ring"]:
         drawing.labels.append((net, *ports[net], True))
-    for net in ("reset", "stage2_a", "stage2_b"):
-        drawing.labels.append((net, "metal1", *boxes[net], False))
+    drawing.labels.append(("reset", "metal2", *reset_box, False))
+    for net in ("stage2_a", "stage2_b"):
+        drawing.labels.append((net, "metal2", *boxes[net], False))
 
     devices = [device for column in columns.values() for device in column.devices] + [decap]
     size = (2 * substrate_side, substrate_top)

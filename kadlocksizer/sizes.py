@@ -1,8 +1,7 @@
 import math
-import tomllib
-from pathlib import Path
 
 from kadlocksizer.errors import ToolError
+from kadlocksizer.files import read_toml
 
 KITS = {"sky130A": {"nfet_min_width": 0.42, "pfet_min_width": 0.42, "min_length": 0.15}}
 
@@ -87,16 +86,8 @@ def _check(value, key, kind, rules, where):
 
 def load(path, kit="sky130A"):
     rules = kit_rules(kit)
-    path = Path(path)
     where = str(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizeError(f"{where}: cannot read the sizes file ({error.strerror})") from error
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{where}: not valid TOML ({error})") from error
+    table = read_toml(path, "sizes file", SizeError)
     sizes = {}
     for cell, keys in KEYS.items():
         values = sizes[cell] = {}

@@ -29,8 +29,10 @@ def free(tt, clipper, tmp_path_factory):
     return measure.free_running(tt, "sky130A", NETLIST, clipper, CURRENT, LOAD, tmp_path_factory.mktemp("free"))
 
 
-def test_f0_agrees_with_the_ring_free_testbench(tt, clipper, free, tmp_path):
+def test_f0_agrees_with_the_ring_free_testbench(tt, clipper, tmp_path):
     bench = (ROOT / "benches" / "ring_free.sp").read_text()
+    current = float(re.search(r"^\.param core_current = (\S+)u$", bench, re.M).group(1)) * 1e-6
+    free = measure.free_running(tt, "sky130A", NETLIST, clipper, current, LOAD, tmp_path / "tool")
     title, body = bench.split("\n", 1)
     at_rest = "\n".join([
         measure.render("clipper.sp.j2", clipper=clipper),
@@ -40,8 +42,7 @@ def test_f0_agrees_with_the_ring_free_testbench(tt, clipper, free, tmp_path):
         "Xclipper_b vdd vss rest_n rest_p stage1_b clipper",
     ])
     deck = "\n".join([title, corners.header(tt, "sky130A"), f".include {NETLIST}", at_rest, body])
-    result = runner.run(runner.Job("ring_free", tmp_path, deck))
-    assert re.search(r"^\.param core_current = 195u$", bench, re.M)
+    result = runner.run(runner.Job("ring_free", tmp_path / "bench", deck))
     assert free.f0 / 1e9 == pytest.approx(result.measure("high_freq_ghz"), rel=0.01)
 
 

@@ -15,6 +15,17 @@ make test     # unit tests, then the same sign-off
 
 `.ci/run` installs the system packages that are missing, then calls `make test` and prints `signoff/pending`.
 
+The tool itself runs as `kadlocksizer` (or `python -m kadlocksizer`) from the virtual environment in `.venv`.
+
+| Command | Does |
+|---|---|
+| `make report` | `kadlocksizer evaluate`: f0, I_osc, Q and the harmonic currents at each corner of `design/targets.toml`, with the predicted edges and the margin, in `runs/tool_report.md` |
+| `make proof` | `kadlocksizer proof`: the same predictions against stepped transient sweeps of the injected ring, in `runs/proof.md`; exits non-zero on any miss |
+| `make proof-variant` | the proof on the second ring and clipper pair of `tests/cases/variant_tripler.toml`, in `runs/variant/` |
+| `kadlocksizer layout ring --out FILE` | the Magic Tcl that draws the ring from `design/tripler.toml` |
+
+doc/lock_model.md defines the measurements.
+
 ## Sign-off
 
 The project needs the `signoff` command on PATH. It judges what the project builds (DRC, LVS, extraction, every bench on the extracted netlist at each corner, the locked limits and the planted faults). Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.

@@ -37,12 +37,13 @@ An AC run at the DC operating point cannot serve for this ring. At tt with the c
 
 ## Checks of the figures
 
-| Figure | Check | Result at tt, 195 uA, schematic |
-|---|---|---|
-| f0 | the `ring_free` testbench run on the same netlist | 1.2173 GHz against the testbench's own measure, within 1% |
-| I_osc | charge balance: the charge of one rising swing over the swing gives the node's capacitance, 19.1 fF, and w0 times that and the fundamental of the node voltage, 0.681 V, gives 99.7 uA | 100.0 uA |
-| I_osc | series ammeters in the four drains | 60.3 uA, lower as expected from the drains' own capacitive currents, so not used |
-| Q | three single-pole stages with ideal transconductors, AC and driven | 3 sqrt(3) / 8 within 1% and 2% |
+| Figure | Check | Tool | Check's figure |
+|---|---|---|---|
+| f0 | the `ring_free` testbench run on the same netlist, with the clipper at rest added, at 250 uA | 1.4056 GHz | 1.4055 GHz |
+| I_osc | charge balance at 195 uA: the charge of one rising swing over the swing gives the node's capacitance, 22.3 fF, and w0 times that and the fundamental of the node voltage, 0.669 V, gives the current | 109.5 uA | 107.8 uA |
+| Q | three single-pole stages with ideal transconductors, in an AC run and in driven transients | 3 sqrt(3) / 8 within 1% and 2% | 0.6495 |
+
+Series ammeters in the four drains read 60.3 uA against the channel currents' 100.0 uA on the ring without the clipper, lower as expected from the drains' own capacitive currents. The checks run at tt on the schematic.
 
 These are the tests in tests/test_tool_figures.py and tests/test_measure.py.
 
@@ -53,3 +54,15 @@ The predicted band is f0 minus and plus the half-width. Against 1.2 GHz it has t
     P = (3% + r + c) / (1 - e) x (1 + k)
 
 and reports the shortfall of the narrower side against P.
+
+## What the proof found
+
+The proof (`kadlocksizer proof`, runs/proof.md) drives the ring through the complementary clipper from an ideal sine and finds each edge by a stepped, phase-continuous sweep, with bisection to 5% of the predicted edge. Each step is judged over 16 reference periods after 12 settling periods, which Adler's equation shows to resolve a step 3% past an edge (runs/plan_cases.md). The sweep runs to 4 times the predicted half-width, more than the 1.5 times the architecture asks, so that an edge far from its prediction is still measured and counted as a miss.
+
+With the starting sizes the relation misses at most edges.
+
+- Above f0 the measured edges lie 1.2 to 3.2 times as far out as predicted. Only ss_1v62_125c is within 30%.
+- Below f0 the ring stays locked far past any edge of the relation, to -17% at tt and -30% at ff_1v98_m40c, where the sweeps end. There the two stage-1 nodes sit low between the clipper's pulses and each pulse starts the next transition, so the injection drives the ring rather than pulling it. The clipper's fundamental, 86 uA to 147 uA, is as large as the ring's own I_osc, 107 uA to 123 uA, which is no longer the weak injection that the relation assumes.
+- The second ring and clipper pair of tests/cases/variant_tripler.toml misses in the same way (runs/variant/proof.md).
+
+The definitions above stay as they were written. The misses are listed in signoff/pending, and the proof fails until a relation derived from theory for a strongly injected, current-starved ring agrees with the sweeps.
