@@ -1,1 +1,0 @@
-"""Sizing tool for injection-locked ring frequency triplers."""
