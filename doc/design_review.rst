@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the tripler was reviewed before any design work. This table restates each finding in the project's terms, with the case that fails, its severity, what we changed (or why nothing), and the test or run that covers it. Where the covering test arrives with a later part of the work, the part is named as in the order of work of the Tripler architecture.
+The Design review of the tripler plan lists twelve findings, each with a failing case and the change made to the plan. This table restates each finding in the project's terms, with the case that fails, its severity, what we changed (or why nothing), and the test or run that covers it. Where the covering test arrives with a later part of the work, the part is named as in the order of work of the Tripler architecture.
 
 .. list-table::
    :header-rows: 1
