@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # Phase drift that the lock test reads just past a lock edge, from Adler's equation alone.
 import math
-import sys
+
+import numpy as np
+from scipy.integrate import solve_ivp
 
 OUTPUT = 1.2e9
 REFERENCE_PERIOD = 3 / OUTPUT
-TIME_STEP = 1e-13
 
 
 def drift(edge, start, step, settle, measured):
@@ -13,15 +14,12 @@ def drift(edge, start, step, settle, measured):
     phase-continuous step from a lock at start to step, all as fractions of the output frequency."""
     lock = 2 * math.pi * edge * OUTPUT
     offset = 2 * math.pi * step * OUTPUT
-    phase = math.asin(start / edge)
-    samples = []
-    steps_per_period = round(REFERENCE_PERIOD / TIME_STEP)
-    for period in range(settle + measured + 1):
-        if period >= settle:
-            samples.append(math.degrees(phase))
-        for _ in range(steps_per_period):
-            phase += (offset - lock * math.sin(phase)) * TIME_STEP
-    return max(samples) - min(samples)
+    samples = REFERENCE_PERIOD * np.arange(settle, settle + measured + 1)
+    solution = solve_ivp(lambda time, phase: offset - lock * np.sin(phase), (0, samples[-1]),
+                         [math.asin(start / edge)], t_eval=samples, rtol=1e-10, atol=1e-12)
+    if not solution.success:
+        raise RuntimeError(f"Adler's equation did not integrate: {solution.message}")
+    return float(np.degrees(np.ptp(solution.y[0])))
 
 
 CASES = [
@@ -38,4 +36,3 @@ if __name__ == "__main__":
     for name, edge, start, step, settle, measured in CASES:
         value = drift(edge, start, step, settle, measured)
         print(f"| {name} | {edge:.2%} | {start:.2%} | {step:.3%} | {value:.1f} |")
-    sys.exit(0)

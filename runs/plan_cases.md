@@ -12,7 +12,7 @@ Made by `make schematics`, then `.venv/bin/python benches/ring_drift.py`. The ri
 
 ## Case 3, drift read by the lock test just past an edge
 
-Made by `python3 benches/adler_drift.py`. Adler's equation alone, for a ring whose lock edge is 2.9% of 1.2 GHz. The drift is the range of the phase sampled once per reference period over the measured periods, after a phase-continuous step.
+Made by `.venv/bin/python benches/adler_drift.py`. Adler's equation alone, for a ring whose lock edge is 2.9% of 1.2 GHz. The drift is the range of the phase sampled once per reference period over the measured periods, after a phase-continuous step.
 
 | Case | Edge | From | Step | Drift (degrees) |
 |---|---|---|---|---|
