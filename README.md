@@ -2,7 +2,7 @@
 
 kadlocksizer sizes injection-locked ring frequency triplers on sky130, and this repository proves it on one block. The block, `tripler`, makes a 1.2 GHz differential clock from a 400 MHz sine. A buffer drives a harmonic generator whose complementary diode-connected clipping devices give class-C currents rich in the third harmonic. Mirrors inject those currents into a three-stage pseudo-differential ring, which locks at three times the reference. The ring is tuned only by its core current, set by a 7-bit current-steering DAC.
 
-The tool measures the injected third-harmonic current, the ring's effective Q and its free-running frequency and current at each corner, applies the lock-range relation with its margin, and writes the sizes in `design/tripler.toml`. The schematics and the layout generator read that one file.
+The tool measures the injected third-harmonic current, the ring's effective Q and its free-running frequency and current at each corner, and applies the lock-range relation with its margin. Every view reads its sizes from `design/tripler.toml`, which is written by hand until the tool's sizing step exists.
 
 ## Set-up and use
 
@@ -12,6 +12,8 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`:
 make          # Python environment, schematic netlists, layouts, then signoff run signoff/tripler.toml
 make test     # unit tests, then the same sign-off
 ```
+
+`make test` took about 7 minutes on 8 cores (runs/ci_time.md), most of it in signoff's faults check.
 
 `.ci/run` installs the system packages that are missing, then calls `make test` and prints `signoff/pending`.
 

@@ -1,6 +1,6 @@
 # Ring
 
-The ring is the tripler's oscillator. Two single-ended rings of three inverters, A and B, are joined at each stage by a pair of weak cross-coupled inverters, so the two rings run in antiphase. Every ring and coupler inverter sits between the core node `core` and `vss`. The pfet bodies are on `vdd`, in one n-well. The core node is fed by a current (the DAC in the block, an ideal source in the testbench), so the ring is current-starved and its frequency follows that current. The nodes swing from `vss` to the core node's voltage, about 1 V.
+The ring is the tripler's oscillator. Two single-ended rings of three inverters, A and B, are joined at each stage by a pair of weak cross-coupled inverters, so the two rings run in antiphase. Every ring and coupler inverter sits between the core node `core` and `vss`. The pfet bodies are on `vdd`, in one n-well. The core node is fed by a current (the DAC in the block, an ideal source in the testbench), so the ring is current-starved and its frequency follows that current. The nodes swing from `vss` to the core node's voltage, about 1.2 V at 1.2 GHz.
 
 A MOS capacitor from `core` to `vss` holds the core node steady over a cycle.
 
@@ -25,7 +25,7 @@ An inverter on `vdd` makes `reset` from `en`. While `en` is low:
 
 - a switch discharges `core` to `vss`,
 - an nfet holds `stage1_a` low,
-- a pfet holds `stage1_b` at `vdd`.
+- a long, narrow pfet pulls `stage1_b` up from `vdd`. Against the ring's stage-1 pfets it holds the node at 0.8 V to 1.0 V and draws 14 uA to 31 uA (runs/ring_free_schematic.md).
 
 When `en` rises, the core node charges and both rings start from the same antiphase state every time. An off nfet on `stage1_b` and an off pfet on `stage1_a` mirror the two hold devices, so both stage-1 nodes carry the same load.
 
