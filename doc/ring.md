@@ -38,9 +38,9 @@ Every size is in `design/tripler.toml`. The schematic reads the widths and lengt
 The layout is drawn in Magic from Tcl that kadlocksizer writes from `kadlocksizer/templates/ring.tcl.j2` and `design/tripler.toml`, with the kit's device generators. It is 23.6 um by 14.4 um.
 
 - Each inverter or coupler is a column, its pfet in the n-well above its nfet, with the diffusion gap at the rule's minimum.
-- Ring A is the mirror image of ring B about the vertical axis. Going out from the axis on each half come the couplers of stages 1, 2 and 3, then the inverters of stages 2, 3 and 1, then the hold device and its dummy.
+- The devices of ring A mirror those of ring B about the vertical axis. Going out from the axis on each half come the couplers of stages 1, 2 and 3, then the inverters of stages 2, 3 and 1, then the hold device and its dummy.
 - The core switch sits at one end of the nfet row and the enable inverter at the other. The decoupling capacitor lies above the n-well.
-- Each stage net has one metal2 track, kept apart from the others, and the device contacts stay in local interconnect where no metal1 is needed.
+- Each stage net has one metal2 track, kept apart from the others, and the device contacts stay in local interconnect where no metal1 is needed. The tracks of a net of ring A and its twin of ring B run at different heights, so the wiring is not a mirror image.
 - A p+ guard ring on `vss` surrounds every device, and an n+ ring on `vdd` surrounds the n-well.
 
 Extraction puts 4.95 fF to 5.36 fF of wiring on each stage node, equal on rings a and b within 1.3%. runs/ring_free.md gives the extracted ring's figures.
