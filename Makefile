@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 SIZES := design/tripler.toml
 CELLS := ring
 
-.PHONY: all views schematics layouts signoff test report proof proof-variant clean
+.PHONY: all views schematics layouts signoff test report proof proof-variant relation clean
 .PRECIOUS: build/layout/%.tcl
 
 all: signoff
@@ -49,6 +49,9 @@ report: build/xschem/ring.spice $(VENV)/.installed
 	$(PY) -m kadlocksizer evaluate
 
 # TOOL PROOF
+relation: $(VENV)/.installed
+	$(PY) -m pytest -q tests/test_lockrange.py
+
 proof: build/xschem/ring.spice $(VENV)/.installed
 	$(PY) -m kadlocksizer proof
 
