@@ -30,30 +30,36 @@ def command_ci_time(args):
     _write(args.out, citime.table(args.report))
 
 
-def command_evaluate(args):
+def _say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def _measured(args, work):
     from kadlocksizer import evaluate
 
     targets = evaluate.load_targets(args.targets)
     sizes = sizes_module.load(args.sizes, targets["tool.kit"])
-    reports = evaluate.evaluate(targets, sizes, args.netlist, args.work)
+    return targets, sizes, evaluate.evaluate(targets, sizes, args.netlist, work, _say)
+
+
+def command_evaluate(args):
+    from kadlocksizer import evaluate
+
+    _, _, reports = _measured(args, args.work)
     command = " ".join(["kadlocksizer", *args.argv])
     _write(Path(args.out) / "tool_report.csv", evaluate.report_csv(reports))
     _write(Path(args.out) / "tool_report.md", evaluate.report_markdown(reports, command))
     shortfalls = [report.corner for report in reports if report.shortfall > 0]
     if shortfalls:
-        print(f"kadlocksizer: the predicted band falls short of the margin at {', '.join(shortfalls)}",
-              file=sys.stderr)
+        _say(f"kadlocksizer: the predicted band falls short of the margin at {', '.join(shortfalls)}")
 
 
 def command_proof(args):
-    from kadlocksizer import evaluate, proof
+    from kadlocksizer import proof
 
-    targets = evaluate.load_targets(args.targets)
-    sizes = sizes_module.load(args.sizes, targets["tool.kit"])
+    targets, sizes, reports = _measured(args, Path(args.work) / "measure")
     workers = args.workers or targets["tool.workers"]
-    reports = evaluate.evaluate(targets, sizes, args.netlist, Path(args.work) / "measure")
-    edges = proof.prove(targets, sizes, args.netlist, reports, Path(args.work) / "sweeps", workers,
-                        lambda text: print(text, file=sys.stderr, flush=True))
+    edges = proof.prove(targets, sizes, args.netlist, reports, Path(args.work) / "sweeps", workers, _say)
     rows = proof.table_rows(edges, reports)
     command = " ".join(["kadlocksizer", *args.argv])
     _write(Path(args.out) / "proof.csv", proof.report_csv(rows))
@@ -61,7 +67,7 @@ def command_proof(args):
     if not proof.passed(edges):
         misses = [f"{row['corner']} {row['edge']} {row['verdict']}" for row in rows if row["verdict"] != "pass"]
         raise proof.ProofError("the proof failed: " + ", ".join(misses))
-    print("kadlocksizer: the proof passed at every corner", file=sys.stderr)
+    _say("kadlocksizer: the proof passed at every corner")
 
 
 def tool_arguments(command, work):

@@ -1,4 +1,3 @@
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -118,8 +117,7 @@ def evaluate_corner(corner, targets, sizes, netlist, folder, say):
     )
 
 
-def evaluate(targets, sizes, netlist, folder, say=None):
-    say = say or (lambda text: print(text, file=sys.stderr, flush=True))
+def evaluate(targets, sizes, netlist, folder, say):
     table = corners_module.load(targets["tool.corners_file"])
     missing = [name for name in targets["tool.corners"] if name not in table]
     if missing:

@@ -66,10 +66,8 @@ def read_raw(path):
         values = np.asarray(raw.get_wave(trace, 0))
         if values.size == 0:
             raise SimulationError(f"{path}: vector '{trace}' is empty")
-        if np.iscomplexobj(values) and trace.lower() not in ("frequency",):
-            vectors[trace.lower()] = values
-        else:
-            vectors[trace.lower()] = np.real(values) if np.iscomplexobj(values) else values
+        # An AC run stores its frequency axis as complex numbers.
+        vectors[trace.lower()] = np.real(values) if trace.lower() == "frequency" else values
     return vectors
 
 
@@ -101,15 +99,8 @@ def run(job, timeout=TIMEOUT_SECONDS):
     return Result(job.name, folder, log, vectors)
 
 
-def run_all(jobs, workers, progress=None):
+def run_all(jobs, workers):
     if workers < 1:
         raise ToolError(f"the worker count must be at least 1, not {workers}")
-    results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, job): job for job in jobs}
-        for done, future in enumerate(futures, 1):
-            job = futures[future]
-            results[job.name] = future.result()
-            if progress:
-                progress(f"{done}/{len(jobs)} {job.name}")
-    return results
+        return {job.name: result for job, result in zip(jobs, pool.map(run, jobs))}

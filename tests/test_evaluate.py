@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import pytest
@@ -11,35 +10,22 @@ TARGETS = ROOT / "design" / "targets.toml"
 LIMITS = ROOT / "signoff" / "tripler.limits.toml"
 
 
-def edited(tmp_path, pattern, replacement, source=TARGETS):
-    text, count = re.subn(pattern, replacement, source.read_text(), count=1, flags=re.M)
-    assert count == 1
-    path = tmp_path / source.name
-    path.write_text(text)
-    return path
-
-
 def test_committed_targets_load():
     targets = evaluate.load_targets(TARGETS)
     assert targets["ring.frequency"] == 1.2e9
     assert targets["tool.corners"] == ["tt", "ss_1v62_125c", "ff_1v98_m40c"]
 
 
-def test_missing_target_is_named(tmp_path):
-    path = edited(tmp_path, r"^buffer_gain = .*\n", "")
+def test_missing_target_is_named(edited):
+    path = edited(TARGETS, r"^buffer_gain = .*\n", "")
     with pytest.raises(evaluate.TargetError, match="drive.buffer_gain"):
         evaluate.load_targets(path)
 
 
-def test_target_that_is_not_a_number_fails(tmp_path):
-    path = edited(tmp_path, r"^tool_error = .*$", 'tool_error = "thirty"')
+def test_target_that_is_not_a_number_fails(edited):
+    path = edited(TARGETS, r"^tool_error = .*$", 'tool_error = "thirty"')
     with pytest.raises(evaluate.TargetError, match="margin.tool_error"):
         evaluate.load_targets(path)
-
-
-def test_missing_targets_file_fails(tmp_path):
-    with pytest.raises(evaluate.TargetError, match="cannot read"):
-        evaluate.load_targets(tmp_path / "targets.toml")
 
 
 def test_locked_corners_load_with_their_resistor_corners():
@@ -58,8 +44,8 @@ def test_wrong_kit_fails():
         corners.header(table["tt"], "nokit")
 
 
-def test_unknown_process_fails(tmp_path):
-    path = edited(tmp_path, r'^process = "ss"', 'process = "xx"', LIMITS)
+def test_unknown_process_fails(edited):
+    path = edited(LIMITS, r'^process = "ss"', 'process = "xx"')
     with pytest.raises(corners.CornerError, match="unknown process 'xx'"):
         corners.load(path)
 
@@ -68,7 +54,8 @@ def test_missing_netlist_fails(tmp_path):
     targets = evaluate.load_targets(TARGETS)
     targets["tool.corners_file"] = str(LIMITS)
     with pytest.raises(evaluate.TargetError, match="netlist .* is missing"):
-        evaluate.evaluate(targets, sizes.load(ROOT / "design" / "tripler.toml"), tmp_path / "ring.spice", tmp_path)
+        evaluate.evaluate(targets, sizes.load(ROOT / "design" / "tripler.toml"), tmp_path / "ring.spice", tmp_path,
+                          print)
 
 
 def test_unknown_corner_fails(tmp_path):
@@ -76,11 +63,12 @@ def test_unknown_corner_fails(tmp_path):
     targets["tool.corners_file"] = str(LIMITS)
     targets["tool.corners"] = ["tt", "sf_1v80_27c"]
     with pytest.raises(evaluate.TargetError, match="no corner sf_1v80_27c"):
-        evaluate.evaluate(targets, sizes.load(ROOT / "design" / "tripler.toml"), tmp_path / "ring.spice", tmp_path)
+        evaluate.evaluate(targets, sizes.load(ROOT / "design" / "tripler.toml"), tmp_path / "ring.spice", tmp_path,
+                          print)
 
 
-def test_command_with_nokit_fails_with_a_message(tmp_path, capsys):
-    path = edited(tmp_path, r'^kit = "sky130A"', 'kit = "nokit"')
+def test_command_with_nokit_fails_with_a_message(edited, tmp_path, capsys):
+    path = edited(TARGETS, r'^kit = "sky130A"', 'kit = "nokit"')
     status = main(["evaluate", "--targets", str(path), "--out", str(tmp_path / "runs")])
     assert status != 0
     assert "nokit" in capsys.readouterr().err

@@ -64,7 +64,6 @@ def test_sweep_reaches_at_least_one_and_a_half_edges():
 def test_wide_band_is_found_by_an_exact_predictor():
     ring = Synthetic(predicted(0.12), -0.12, 0.12)
     edge = proof.find_edge(ring, "above")
-    assert max(ring.offsets) >= 1.5 * 0.12 - 1e-12 or edge.finished
     assert edge.finished and edge.error < 0.05
 
 

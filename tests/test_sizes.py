@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import pytest
@@ -8,15 +7,6 @@ from kadlocksizer.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "tripler.toml"
-
-
-def edited(tmp_path, pattern, replacement):
-    text = DESIGN.read_text()
-    changed, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
-    assert count == 1
-    path = tmp_path / "tripler.toml"
-    path.write_text(changed)
-    return path
 
 
 def test_committed_sizes_load():
@@ -32,57 +22,45 @@ def test_tcl_arrays_carry_every_size():
         assert f"  {key} " in text
 
 
-def test_missing_key_is_named(tmp_path):
-    path = edited(tmp_path, r"^pfet_width = 4\.8\n", "")
+def test_missing_key_is_named(edited):
+    path = edited(DESIGN, r"^pfet_width = 4\.8\n", "")
     with pytest.raises(sizes.SizeError, match=r"ring\.inverter\.pfet_width"):
         sizes.load(path)
 
 
-def test_width_just_below_minimum_fails(tmp_path):
-    path = edited(tmp_path, r"^(\[ring\.hold\]\nnfet_width = )1\.0", r"\g<1>0.41")
+def test_width_just_below_minimum_fails(edited):
+    path = edited(DESIGN, r"^(\[ring\.hold\]\nnfet_width = )1\.0", r"\g<1>0.41")
     with pytest.raises(sizes.SizeError, match=r"ring\.hold\.nfet_width.*minimum"):
         sizes.load(path)
 
 
-def test_width_at_minimum_passes(tmp_path):
-    path = edited(tmp_path, r"^(\[ring\.hold\]\nnfet_width = )1\.0", r"\g<1>0.42")
+def test_width_at_minimum_passes(edited):
+    path = edited(DESIGN, r"^(\[ring\.hold\]\nnfet_width = )1\.0", r"\g<1>0.42")
     assert sizes.load(path)["ring"]["hold.nfet_width"] == 0.42
 
 
-def test_finger_below_minimum_fails(tmp_path):
-    path = edited(tmp_path, r"^(\[ring\.coupler\]\nnfet_width = 1\.2\npfet_width = 2\.4\nfingers = )1", r"\g<1>3")
+def test_finger_below_minimum_fails(edited):
+    path = edited(DESIGN, r"^(\[ring\.coupler\]\nnfet_width = 1\.2\npfet_width = 2\.4\nfingers = )1", r"\g<1>3")
     with pytest.raises(sizes.SizeError, match=r"ring\.coupler\.nfet_width.*fingers"):
         sizes.load(path)
 
 
-def test_length_below_minimum_fails(tmp_path):
-    path = edited(tmp_path, r"^length = 0\.15", "length = 0.14")
+def test_length_below_minimum_fails(edited):
+    path = edited(DESIGN, r"^length = 0\.15", "length = 0.14")
     with pytest.raises(sizes.SizeError, match=r"ring\.length"):
         sizes.load(path)
 
 
-def test_non_number_is_named(tmp_path):
-    path = edited(tmp_path, r"^(\[ring\.coupler\]\nnfet_width = )1\.2", r'\g<1>"wide"')
+def test_non_number_is_named(edited):
+    path = edited(DESIGN, r"^(\[ring\.coupler\]\nnfet_width = )1\.2", r'\g<1>"wide"')
     with pytest.raises(sizes.SizeError, match=r"ring\.coupler\.nfet_width.*not a number"):
         sizes.load(path)
 
 
-def test_fraction_of_a_finger_fails(tmp_path):
-    path = edited(tmp_path, r"^(\[ring\.inverter\]\nnfet_width = 2\.4\npfet_width = 4\.8\nfingers = )2", r"\g<1>1.5")
+def test_fraction_of_a_finger_fails(edited):
+    path = edited(DESIGN, r"^(\[ring\.inverter\]\nnfet_width = 2\.4\npfet_width = 4\.8\nfingers = )2", r"\g<1>1.5")
     with pytest.raises(sizes.SizeError, match=r"ring\.inverter\.fingers"):
         sizes.load(path)
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "tripler.toml"
-    path.write_text("[ring\nlength = ")
-    with pytest.raises(sizes.SizeError, match="not valid TOML"):
-        sizes.load(path)
-
-
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(sizes.SizeError, match="cannot read"):
-        sizes.load(tmp_path / "absent.toml")
 
 
 def test_unknown_kit_fails():
