@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 SIZES := design/tripler.toml
 CELLS := ring
 
-.PHONY: all views schematics layouts signoff test report proof proof-variant relation clean
+.PHONY: all views schematics layouts signoff test report proof proof-variant q-check relation clean
 .PRECIOUS: build/layout/%.tcl
 
 all: signoff
@@ -55,6 +55,9 @@ relation: $(VENV)/.installed
 proof: build/xschem/ring.spice $(VENV)/.installed
 	$(PY) -m kadlocksizer proof
 
+q-check: build/xschem/ring.spice $(VENV)/.installed
+	$(PY) -m kadlocksizer q-check
+
 VARIANT := tests/cases/variant_tripler.toml
 
 build/variant/sizes.tcl: $(VARIANT) kadlocksizer/sizes.py $(VENV)/.installed
@@ -64,7 +67,7 @@ build/variant/ring.spice: xschem/ring.sch xschem/ring.sym xschem/xschemrc build/
 	$(call netlist,build/variant/sizes.tcl)
 
 proof-variant: build/variant/ring.spice $(VENV)/.installed
-	$(PY) -m kadlocksizer proof --sizes $(VARIANT) --netlist build/variant/ring.spice \
+	$(PY) -m kadlocksizer proof --keep-going --sizes $(VARIANT) --netlist build/variant/ring.spice \
 		--work build/proof_variant --out runs/variant
 
 # SIGN-OFF

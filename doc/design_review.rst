@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The Design review of the tripler plan lists twelve findings, each with a failing case and the change made to the plan. This table restates each finding in the project's terms, with the case that fails, its severity, what we changed (or why nothing), and the test or run that covers it. Where the covering test arrives with a later part of the work, the part is named as in the order of work of the Tripler architecture.
+The Design review of the tripler plan lists its findings by round, each with a failing case and the change made to the plan. This table restates each finding in the project's terms, with the case that fails, its severity, what we changed (or why nothing), and the test or run that covers it. Where the covering test arrives with a later part of the work, the part is named as in the order of work of the Tripler architecture.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The Design review of the tripler plan lists twelve findings, each with a failing
      - A 200 ns calibration and 45 ns steps end a 500 ns sweep at 3.0%, so a 5% band reads 3.0% and a sweep that locks first at 1.2 GHz fails every design.
      - high
      - Secant calibration of at most 5 probes, 40 ns of lock at 1.2 GHz, a phase-continuous move to 2.5%, then 0.5% steps to 5.0%. A sweep that ends locked prints its last step as a bound.
-     - ``lock_up`` and ``lock_down`` benches, with the harmonic generator and buffers (part 4).
+     - ``lock_up`` and ``lock_down`` benches on the whole tripler (part 7).
    * - R2 Removing the pfet clipper does not narrow the band
      - Clippers ahead of class-C injectors flatten the peaks, so removing one widens or shifts the band and the fault survives.
      - high
      - The diode-connected clipping devices are the harmonic generator and mirrors inject their currents. The pfet-clipper fault gets one entry on the side the tool predicts to fail, and ties off the orphaned mirror gate.
-     - The pfet-clipper ``[[fault]]`` in ``signoff/tripler.toml`` (part 8).
+     - The pfet-clipper ``[[fault]]`` in ``signoff/tripler.toml`` (part 7).
    * - R3 Reference amplitude range breaks lock and spur
      - A square-law injector sized at 0.4 V gives 27% of its third harmonic at 0.3 V and 2.4 times its fundamental at 0.5 V.
      - high
      - The reference amplitude is 0.40 V plus or minus 10%. Each corner sets ``ref_amplitude`` (0.36 V at ss, 0.44 V at ff). The tool sizes the band at the smallest drive and I3/I1 at the largest.
-     - The tool's harmonic-current report at the three CI corners (``runs/tool_report.md``) and the lock benches (part 4).
+     - The tool's harmonic-current report at the three CI corners (``runs/tool_report.md``) and the lock benches (part 7).
    * - R4 Start-up is set by the DAC's gate line
      - With every bias off during reset, the DAC gate line slews from ``vdd`` for 14 to 100 ns at ss_1v62_125c. A symmetric reset starts both rings in phase.
      - high
      - The DAC reference and gate line stay biased while ``en`` is low. ``en`` low discharges ``core``, holds ``stage1_a`` low and ``stage1_b`` high, so every start is from one antiphase state.
-     - The ring's reset devices and the ``ring_free`` start rows at the three CI corners (``runs/ring_free.md``). The ``startup`` bench over six codes (part 5).
+     - The ring's reset devices and the ``ring_free`` start rows at the three CI corners (``runs/ring_free.md``). The ``startup`` bench over six codes (part 6).
    * - R5 Ring high level against the output buffer's trip point
      - At ff_1v98_125c the ring swings to about 1.0 V while an inverter on 1.98 V trips near 0.93 to 0.99 V, so the output stops.
      - high
      - A differential level shifter driven by both ring phases ahead of the inverter chains.
-     - The core node's mean voltage in ``ring_free`` (``runs/ring_free.md``). The level shifter and the benches through it (part 4).
+     - The core node's mean voltage in ``ring_free`` (``runs/ring_free.md``). The level shifter and the benches through it (part 7).
    * - R6 The allowed spur moves edges beyond the 5 degree band
      - A -20 dBc spur gives a period-3 edge pattern of about 10 degrees, read edge by edge as never locked.
      - high
      - The phase is sampled once per reference period for lock time, lock detection and the final value.
-     - The period-3 synthetic clock test of the lock detector in ``tests/test_proof.py``, and the lock benches (part 4).
+     - The period-3 synthetic clock test of the lock detector in ``tests/test_proof.py``, and the lock benches (part 7).
    * - R7 Lock-range margin does not cover the tool's error
      - A predicted 5% band that is 30% short, with 1% calibration residual and 1% centre offset, leaves an edge at 1.5% to 2.5%.
      - high
@@ -51,12 +51,12 @@ The Design review of the tripler plan lists twelve findings, each with a failing
      - I3/I1 = 0.5 at a 5% band gives -16 to -18 dBc. -20 dBc needs about 0.8.
      - high
      - A linear cancellation path in the harmonic generator, sized by the tool per corner, for a net I3/I1 of at least 0.8 at the widest-band corner.
-     - The tool's I3/I1 report (``runs/tool_report.md``) and the ``locked`` bench's spur row (part 4).
+     - The tool's I3/I1 report (``runs/tool_report.md``) and the ``locked`` bench's spur row (part 7).
    * - R9 CI budget against 2 cores
      - Counting every run gave 245 to 313 core-minutes, over the 120 minute limit on 2 cores.
      - high
      - A 110 core-minute budget, short bench forms and 0.6 s per simulated ns on the extracted tripler. Each check's seconds go to ``runs/ci_time.csv``.
-     - ``runs/ci_time.csv`` from every CI run, and the extracted ring's speed in ``runs/ring_free.md``. The budget measured on the whole block (part 8).
+     - ``runs/ci_time.csv`` from every CI run, and the extracted ring's speed in ``runs/ring_free.md``. The budget measured on the whole extracted block (part 10).
    * - R10 Stepped edges favour the doubled-Q patch
      - A last locked 0.5% step reads 1.45% as 1.0%, so the exact tool errs by 45% and the halved one by 27.5%.
      - medium
@@ -66,12 +66,62 @@ The Design review of the tripler plan lists twelve findings, each with a failing
      - One layout part with a whole CI run and DRC and LVS loops, and a 17 to 25 core-hour PVT run.
      - medium
      - The layout is split into the DAC array, the rest of the block with the guard-ring check, and the extracted benches. Characterisation runs on 8 cores with ``minutes`` set.
-     - The order of work itself (parts 6 to 9).
+     - The order of work itself (parts 8 to 11).
    * - R12 DNL target fails the 40-sample row once in 17 sets
      - A 1.4% unit sigma gives 0.158 LSB at mid code, so 0.5 LSB is 3.17 sigma.
      - medium
      - Three MSBs segmented into thermometer units and a worst-transition sigma of at most 0.125 LSB.
-     - The ``dnl`` bench with 40 mismatch samples and the MSB fault (part 5).
+     - The ``dnl`` bench with 40 mismatch samples and the MSB fault (part 6).
+   * - R13 CI budget leaves out the Q check and undercounts the proof
+     - Every sweep must reach 9.5% and then refine, so the clean proof costs about 27 core-minutes and the Q check about 22 more, over the budget.
+     - high
+     - The budget counts the proof and the Q check. Each sweep stops at its first unlocked step, in a first run to 1.5 times the predicted edge and a second to the cap only while still locked. The proof exits at its first miss, and the Q check uses one amplitude.
+     - The sweep tests in ``tests/test_proof.py`` and ``runs/ci_time.csv`` from every CI run.
+   * - R14 Spur target set at a 6% band while the widest-drive band is about 11%
+     - ff_1v98_m40c at 0.44 V has a band of at least 11.4%, where a net I3/I1 of 1.0 gives about -16.4 dBc.
+     - high
+     - The net I3/I1 target at the largest drive follows the band predicted there, 0.8 x (band / 6%), with 2 dB on top.
+     - The tool now reports net I3/I1 and the running spur at both drive extremes (``runs/tool_report.md``). The target itself belongs to the sizing step (part 5), and the ``locked`` bench at ff_1v98_m40c to part 7.
+   * - R15 Cancellation sized at a held node leaves a large fundamental in the running ring
+     - A canceller matched at the held node left 25.2 uA of 85.75 uA in the running ring at tt.
+     - high
+     - The tool measures the net I0, I1 and I3 on each stage-1 node in a locked transient at f0 at both drive extremes, and reports them beside the held-node figures.
+     - The running rows of ``runs/tool_report.md``. Sizing the strength from them belongs to part 5.
+   * - R16 The doubled-Q patch fails as unfinished, not on the comparison
+     - With halved predictions a reach of 1.5 times them ends locked inside the true edges.
+     - medium
+     - Each sweep runs to its first unlocked step, capped at 3 times the predicted edge. The fault entry requires the line that the comparison prints on a miss.
+     - The halved-prediction sweep test in ``tests/test_proof.py`` and the ``doubled_q`` ``[[fault]]``, whose ``says`` is that line.
+   * - R17 No check catches swapped edges or the sense of the centre offset
+     - Swapped edges or a flipped c predict +13.78% and -12.06% at tt, within 30% of both measured edges.
+     - medium
+     - The proof requires the predicted centre on the measured centre's side where that lies more than a tenth of the half-width from f0. A known DC current checks c by a second simulation, and a patch that flips c must fail the proof.
+     - The centre-rule tests in ``tests/test_proof.py``, the centre comparison of ``kadlocksizer q-check`` (``runs/q_check.md``) and the ``flipped_centre`` ``[[fault]]``.
+   * - R18 A smaller injection gains nothing once the band is sized at the narrowest corner
+     - At ss_1v62_125c and 0.486 V of drive the study's widths give 4.7%, and widths for 6.3% leave no canceller strength that meets -20 dBc.
+     - high
+     - The injection is sized at the narrowest corner's smallest drive before any remedy is credited.
+     - The sizing step (part 5). The tool report already gives the band and its shortfall at the smallest drive.
+   * - R19 Signoff never runs the amplitude that limits the canceller from above
+     - A strength of x1.15 passes every CI pairing but gives -18.4 dBc at ff_1v98_m40c with a low reference.
+     - high
+     - The ``spur_fundamental`` row of the locked limits holds at 0.36 V and 0.44 V at every corner, and the tool's worst case uses the same pairs.
+     - The locked limits copy in ``signoff/tripler.limits.toml`` and the spur at both drives in ``runs/tool_report.md``. The ``locked`` bench comes with part 7.
+   * - R20 A canceller that follows the drive cannot close the gap
+     - Zero residue needs x0.94 at 0.594 V and x1.45 at 0.726 V at ff, a gain change of 1.54 for a drive change of 1.22.
+     - high
+     - That remedy is dropped. The reference buffer holds the amplitude it gives the harmonic generator.
+     - The reference buffer with its held amplitude (part 4).
+   * - R21 The tool has no spur figure that can choose the strength
+     - The spur law missed the study's nine cases by 2.8 to 14.5 dB and ranked them wrongly.
+     - medium
+     - The tool takes the spur by a coherent FFT over 16 reference periods of its locked transient, and chooses the strength from three strengths and a quadratic fit.
+     - The spur FFT tests in ``tests/test_locked.py`` and the spur rows of ``runs/tool_report.md``. The three-strength fit belongs to part 5.
+   * - R22 The injection-width fault leaves the canceller at full width
+     - With only the mirrors cut, the stage-1 node keeps 0.31 to 0.69 of I_osc at 400 MHz.
+     - medium
+     - The patch scales the canceller's devices with the mirrors. Both sizes are now in ``design/tripler.toml``.
+     - The injection-width faults with the whole block (part 7).
 
 Cases from the second review
 ============================

@@ -59,15 +59,32 @@ def command_proof(args):
 
     targets, sizes, reports = _measured(args, Path(args.work) / "measure")
     workers = args.workers or targets["tool.workers"]
-    edges = proof.prove(targets, sizes, args.netlist, reports, Path(args.work) / "sweeps", workers, _say)
+    edges, misses = proof.prove(targets, sizes, args.netlist, reports, Path(args.work) / "sweeps", workers, _say,
+                                args.keep_going)
     rows = proof.table_rows(edges, reports)
     command = " ".join(["kadlocksizer", *args.argv])
     _write(Path(args.out) / "proof.csv", proof.report_csv(rows))
-    _write(Path(args.out) / "proof.md", proof.report_markdown(rows, command))
-    if not proof.passed(edges):
-        misses = [f"{row['corner']} {row['edge']} {row['verdict']}" for row in rows if row["verdict"] != "pass"]
-        raise proof.ProofError("the proof failed: " + ", ".join(misses))
+    _write(Path(args.out) / "proof.md", proof.report_markdown(rows, proof.centre_rows(edges, reports), command))
+    if not proof.passed(edges, misses):
+        raise proof.ProofError("the proof failed" + (f" at its first miss: {misses[0]}" if misses else ""))
     _say("kadlocksizer: the proof passed at every corner")
+
+
+def command_q_check(args):
+    from kadlocksizer import evaluate, qcheck
+
+    targets = evaluate.load_targets(args.targets)
+    sizes = sizes_module.load(args.sizes, targets["tool.kit"])
+    outcome = qcheck.check(targets, sizes, args.netlist, args.work, _say)
+    comparison, misses = qcheck.verdict_lines(outcome)
+    command = " ".join(["kadlocksizer", *args.argv])
+    _write(Path(args.out) / "q_check.md", qcheck.report_markdown(outcome, comparison, misses, command))
+    for line in misses:
+        _say(line)
+    if misses:
+        raise qcheck.CheckError("the Q check failed")
+    _say(f"kadlocksizer: implied Q {comparison.implied:.3f} against {outcome.loop.q:.3f}, centre shift "
+         f"{outcome.centre.measured:+.3%} against {outcome.centre.predicted:+.3%}; the Q check passed")
 
 
 def tool_arguments(command, work):
@@ -101,7 +118,12 @@ def parser():
     proof = commands.add_parser("proof", help="compare predicted lock edges with stepped transient sweeps")
     tool_arguments(proof, "build/proof")
     proof.add_argument("--workers", type=int, default=0)
+    proof.add_argument("--keep-going", action="store_true", help="finish every edge after a miss")
     proof.set_defaults(run=command_proof)
+
+    q_check = commands.add_parser("q-check", help="check Q and the centre offset against second simulations")
+    tool_arguments(q_check, "build/q_check")
+    q_check.set_defaults(run=command_q_check)
 
     ci_time = commands.add_parser("ci-time", help="write each signoff check's seconds as CSV")
     ci_time.add_argument("--report", default="build/signoff/tripler/report.json")

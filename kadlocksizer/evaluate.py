@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kadlocksizer import corners as corners_module
-from kadlocksizer import fourier, lockrange, measure
+from kadlocksizer import fourier, locked, lockrange, measure
 from kadlocksizer.errors import ToolError
 from kadlocksizer.files import csv_text, read_toml
 
@@ -29,6 +29,9 @@ TARGET_KEYS = {
     "margin.residual": float,
     "margin.tool_error": float,
     "margin.extraction_narrowing": float,
+    "check.corner": str,
+    "check.injection": float,
+    "check.dc_current": float,
 }
 
 
@@ -65,14 +68,25 @@ class CornerReport:
     loop_close: float
     loop_gain: float
     amplitude: float
+    rest: float
     own: fourier.Harmonics
+    own_bare: fourier.Harmonics
     smallest: fourier.Harmonics
     largest: fourier.Harmonics
+    running: list
     offset: float
     centre_shift: float
     band: lockrange.Band
     required: float
     shortfall: float
+
+
+def drives(corner, targets):
+    gain = targets["drive.buffer_gain"]
+    reference = float(corner.params.get("ref_amplitude", 0.0))
+    if reference <= 0:
+        raise TargetError(f"{corner.name}: the corner sets no ref_amplitude")
+    return (reference * gain, targets["drive.smallest_reference"] * gain, targets["drive.largest_reference"] * gain)
 
 
 def evaluate_corner(corner, targets, sizes, netlist, folder, say):
@@ -84,24 +98,29 @@ def evaluate_corner(corner, targets, sizes, netlist, folder, say):
     say(f"{corner.name}: {free.core_current * 1e6:.1f} uA gives {free.f0 / 1e9:.4f} GHz, "
         f"I_osc {free.i_osc * 1e6:.1f} uA")
 
-    voltages, currents = measure.clipper_curve(corner, kit, clipper, free.stage1_voltage, folder / "clipper")
-    gain = targets["drive.buffer_gain"]
-    reference = float(corner.params.get("ref_amplitude", 0.0))
-    if reference <= 0:
-        raise TargetError(f"{corner.name}: the corner sets no ref_amplitude")
-    source = f"{corner.name} clipper"
-    own = fourier.harmonics(voltages, currents, 0.0, reference * gain, source)
-    smallest = fourier.harmonics(voltages, currents, 0.0, targets["drive.smallest_reference"] * gain, source)
-    largest = fourier.harmonics(voltages, currents, 0.0, targets["drive.largest_reference"] * gain, source)
+    transfer = measure.clipper_curve(corner, kit, clipper, free.stage1_voltage, folder / "clipper")
+    amplitude, small, large = drives(corner, targets)
+    source = f"{corner.name} harmonic generator"
+    own = fourier.harmonics(transfer.drive, transfer.net, 0.0, amplitude, source)
+    own_bare = fourier.harmonics(transfer.drive, transfer.bare, 0.0, amplitude, f"{corner.name} clipper")
+    smallest = fourier.harmonics(transfer.drive, transfer.net, 0.0, small, source)
+    largest = fourier.harmonics(transfer.drive, transfer.net, 0.0, large, source)
     say(f"{corner.name}: I3 {abs(smallest.i3) * 1e6:.2f} uA at the smallest drive, "
         f"I3/I1 {largest.ratio:.3f} at the largest")
 
-    shifted = measure.free_running(corner, kit, netlist, clipper, free.core_current, load, folder / "offset", own.i0)
-    centre_shift = shifted.f0 / free.f0 - 1
+    # The free-running ring already carries the harmonic generator's rest current, so only the change
+    # of the DC term under drive moves the centre.
+    rest = transfer.rest()
+    centre_shift = measure.centre_shift(corner, kit, netlist, clipper, free, own.i0 - rest, load, folder / "offset")
     offset = abs(centre_shift)
 
     loop = measure.loop(corner, kit, netlist, clipper, free, load, folder / "loop")
     say(f"{corner.name}: Q {loop.q:.3f}, loop phase closes at {loop.f_close / 1e9:.4f} GHz")
+
+    running = locked.locked(corner, kit, netlist, clipper, free.core_current, free.f0, (small, large), load,
+                            folder / "locked")
+    say(f"{corner.name}: spur {running[0].spur_dbc:.1f} dBc at the smallest drive, "
+        f"{running[1].spur_dbc:.1f} dBc at the largest")
 
     band = lockrange.predicted_band(abs(smallest.i3), free.i_osc, free.f0, loop.q, targets["ring.frequency"])
     residual = targets["margin.residual"]
@@ -111,8 +130,8 @@ def evaluate_corner(corner, targets, sizes, netlist, folder, say):
     return CornerReport(
         corner=corner.name, core_current=free.core_current, f0=free.f0, core_voltage=free.core_voltage,
         stage1_voltage=free.stage1_voltage, i_osc=free.i_osc, q=loop.q, loop_close=loop.f_close, loop_gain=loop.gain,
-        amplitude=reference * gain, own=own, smallest=smallest, largest=largest, offset=offset,
-        centre_shift=centre_shift, band=band,
+        amplitude=amplitude, rest=rest, own=own, own_bare=own_bare, smallest=smallest, largest=largest,
+        running=running, offset=offset, centre_shift=centre_shift, band=band,
         required=required, shortfall=max(0.0, required - band.narrower),
     )
 
@@ -143,13 +162,29 @@ COLUMNS = [
     ("loop_close_ghz", "{:.4f}", lambda r: r.loop_close / 1e9),
     ("loop_gain_at_close", "{:.4f}", lambda r: r.loop_gain),
     ("drive_v", "{:.3f}", lambda r: r.amplitude),
+    ("rest_ua", "{:.2f}", lambda r: r.rest * 1e6),
     ("i0_ua", "{:.2f}", lambda r: r.own.i0 * 1e6),
     ("i1_ua", "{:.2f}", lambda r: abs(r.own.i1) * 1e6),
+    ("i1_bare_ua", "{:.2f}", lambda r: abs(r.own_bare.i1) * 1e6),
     ("i3_ua", "{:.2f}", lambda r: abs(r.own.i3) * 1e6),
     ("i3_over_i1", "{:.3f}", lambda r: r.own.ratio),
     ("i3_smallest_drive_ua", "{:.2f}", lambda r: abs(r.smallest.i3) * 1e6),
     ("i3_over_i1_largest_drive", "{:.3f}", lambda r: r.largest.ratio),
-    ("centre_offset_pct", "{:.3f}", lambda r: r.offset * 100),
+]
+for index, label in enumerate(("smallest", "largest")):
+    COLUMNS += [
+        (f"running_{label}_drive_v", "{:.3f}", lambda r, i=index: r.running[i].amplitude),
+        (f"running_{label}_i0_ua", "{:.2f} / {:.2f}", lambda r, i=index: (r.running[i].i0["a"] * 1e6,
+                                                                            r.running[i].i0["b"] * 1e6)),
+        (f"running_{label}_i1_ua", "{:.2f} / {:.2f}", lambda r, i=index: (r.running[i].i1["a"] * 1e6,
+                                                                            r.running[i].i1["b"] * 1e6)),
+        (f"running_{label}_i3_ua", "{:.2f} / {:.2f}", lambda r, i=index: (r.running[i].i3["a"] * 1e6,
+                                                                            r.running[i].i3["b"] * 1e6)),
+        (f"running_{label}_i1_over_i_osc", "{:.3f}", lambda r, i=index: max(r.running[i].i1.values()) / r.i_osc),
+        (f"spur_{label}_drive_dbc", "{:.2f}", lambda r, i=index: r.running[i].spur_dbc),
+    ]
+COLUMNS += [
+    ("centre_offset_pct", "{:+.3f}", lambda r: r.centre_shift * 100),
     ("half_width_pct", "{:.3f}", lambda r: (r.band.upper - r.band.lower) / 2 / r.f0 * 100),
     ("edge_below_pct", "{:.3f}", lambda r: r.band.below * 100),
     ("edge_above_pct", "{:.3f}", lambda r: r.band.above * 100),
@@ -158,9 +193,13 @@ COLUMNS = [
 ]
 
 
+def cell(form, value):
+    return form.format(*value) if isinstance(value, tuple) else form.format(value)
+
+
 def report_csv(reports):
     return csv_text([name for name, _, _ in COLUMNS],
-                    [[form.format(value(report)) for _, form, value in COLUMNS] for report in reports])
+                    [[cell(form, value(report)) for _, form, value in COLUMNS] for report in reports])
 
 
 def report_markdown(reports, command):
@@ -168,11 +207,15 @@ def report_markdown(reports, command):
         "# Tool report",
         "",
         f"Made by `{command}`. Each column is one corner. Currents are amplitudes at the stage-1 node of one ring.",
+        "I0, I1 and I3 are those of the net current of the clipper and canceller into the held node under the",
+        "corner's own drive, and bare is the clipper alone. The running rows come from the ring locked at f0,",
+        "as the mirrors and canceller deliver into each swinging stage-1 node (a / b), with the spur of the",
+        "stage-3 difference from a coherent FFT over 16 reference periods of the same run.",
         "The lock relation uses I3 at the smallest drive. The margin P is that of the architecture's Lock range section.",
         "",
         "| Figure | " + " | ".join(report.corner for report in reports) + " |",
         "|---|" + "---|" * len(reports),
     ]
     for name, form, value in COLUMNS[1:]:
-        lines.append(f"| {name} | " + " | ".join(form.format(value(report)) for report in reports) + " |")
+        lines.append(f"| {name} | " + " | ".join(cell(form, value(report)) for report in reports) + " |")
     return "\n".join(lines) + "\n"

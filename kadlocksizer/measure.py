@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from dataclasses import dataclass
@@ -61,6 +62,7 @@ class Loop:
     f_close: float
     q: float
     gain: float
+    core: tuple = ()
 
 
 def render(template, **values):
@@ -128,6 +130,12 @@ def free_running(corner, kit, netlist, clipper, core_current, stage3_load, folde
     deck = free_deck(corner, kit, netlist, clipper, core_current, stage3_load, inject_dc)
     result = runner.run(runner.Job("ring_free", Path(folder), deck))
     return analyse_free(result, core_current)
+
+
+def centre_shift(corner, kit, netlist, clipper, free, current, stage3_load, folder):
+    """Fractional shift of the free-running frequency with a DC current into both stage-1 nodes."""
+    shifted = free_running(corner, kit, netlist, clipper, free.core_current, stage3_load, folder, current)
+    return shifted.f0 / free.f0 - 1
 
 
 def current_for(frequency, corner, kit, netlist, clipper, first_current, stage3_load, tolerance, probes, folder):
@@ -269,7 +277,16 @@ def loop(corner, kit, netlist, clipper, free, stage3_load, folder, workers=1):
             for index, frequency in enumerate(frequencies)]
     results = runner.run_all(jobs, workers)
     response = [analyse_loop_run(results[job.name], frequency) for job, frequency in zip(jobs, frequencies)]
-    return loop_q(frequencies, response)
+    core = tuple(mean_over_periods(results[job.name], "v(core)", frequency, LOOP_MEASURED_PERIODS)
+                 for job, frequency in zip(jobs, frequencies))
+    return dataclasses.replace(loop_q(frequencies, response), core=core)
+
+
+def mean_over_periods(result, vector, frequency, periods):
+    """Mean of a vector over the last whole periods of a run."""
+    time = result.vector("time")
+    uniform = np.linspace(time[-1] - periods / frequency, time[-1], periods * RESAMPLE)
+    return float(np.mean(np.interp(uniform, time, result.vector(vector))))
 
 
 # HARMONIC GENERATOR
@@ -278,9 +295,22 @@ def clipper_deck(corner, kit, clipper, node_voltage, sweep, step):
                   clipper=clipper, node_voltage=f"{node_voltage:.6g}", sweep=sweep, step=step)
 
 
+@dataclass(frozen=True)
+class Transfer:
+    """Current into a held stage-1 node against the drive, of the clipper and canceller together (net)
+    and of the clipper alone (bare)."""
+
+    drive: np.ndarray
+    net: np.ndarray
+    bare: np.ndarray
+
+    def rest(self, which="net"):
+        return float(np.interp(0.0, self.drive, getattr(self, which)))
+
+
 def clipper_curve(corner, kit, clipper, node_voltage, folder, sweep=0.9, step=0.002):
     deck = clipper_deck(corner, kit, clipper, node_voltage, sweep, step)
     result = runner.run(runner.Job("clipper_dc", Path(folder), deck))
-    drive = result.vector("v(v-sweep)")
-    injected = result.vector("i(vnode)")
-    return np.asarray(drive, dtype=float), np.asarray(injected, dtype=float)
+    return Transfer(drive=np.asarray(result.vector("v(v-sweep)"), dtype=float),
+                    net=np.asarray(result.vector("i(vnode)"), dtype=float),
+                    bare=np.asarray(result.vector("i(vbare)"), dtype=float))

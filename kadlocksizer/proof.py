@@ -1,5 +1,6 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,7 +19,10 @@ MEASURED_PERIODS = 16
 
 LOCK_DRIFT_DEGREES = 10.0
 STEPS_PER_HALF_WIDTH = 4
-SWEEP_REACH = 4.0
+# The first run of a sweep stops here, and a second goes on to the cap only if the ring is still locked.
+FIRST_REACH = 1.5
+SWEEP_REACH = 3.0
+CENTRE_FRACTION = 0.1
 BRACKET_FRACTION = 0.05
 BISECTIONS = 8
 ALLOWED_ERROR = 0.30
@@ -161,55 +165,90 @@ class Edge:
         return abs(self.measured - self.predicted) / abs(self.predicted)
 
 
+class Stopped(ProofError):
+    pass
+
+
 class Injected:
-    def __init__(self, corner, kit, netlist, clipper, prediction, amplitude, stage3_load, folder):
+    """The ring under one kind of injection, run over a schedule of reference segments."""
+
+    def __init__(self, corner, kit, netlist, clipper, prediction, stage3_load, folder, template="injected_ring.sp.j2",
+                 stop=None, **values):
         self.corner, self.kit, self.netlist, self.clipper = corner, kit, netlist, clipper
-        self.prediction, self.amplitude, self.stage3_load = prediction, amplitude, stage3_load
+        self.prediction, self.stage3_load, self.template, self.values = prediction, stage3_load, template, values
         self.folder = Path(folder)
+        self.stop = stop
         self.count = 0
+        self.core = {}
 
     def run(self, segments):
+        if self.stop is not None and self.stop.is_set():
+            raise Stopped("stopped after an earlier miss")
         plan = schedule(self.prediction.f0, segments)
         deck = measure.render(
-            "injected_ring.sp.j2", corner=self.corner, header=corners_module.header(self.corner, self.kit),
+            self.template, corner=self.corner, header=corners_module.header(self.corner, self.kit),
             netlist=Path(self.netlist).resolve(), clipper=self.clipper,
-            core_current=f"{self.prediction.core_current:.6g}", amplitude=f"{self.amplitude:.6g}",
-            phase=plan.phase, stage3_load=f"{self.stage3_load:.6g}", step=f"{RUN_STEP:g}",
-            stop=f"{plan.stop + TAIL_RING_PERIODS / self.prediction.f0:.9e}")
+            core_current=f"{self.prediction.core_current:.6g}", phase=plan.phase,
+            stage3_load=f"{self.stage3_load:.6g}", step=f"{RUN_STEP:g}",
+            stop=f"{plan.stop + TAIL_RING_PERIODS / self.prediction.f0:.9e}", **self.values)
         self.count += 1
         result = runner.run(runner.Job("injected", self.folder / f"run{self.count}", deck))
         time = result.vector("time")
         check_reference(time, result.vector("v(phase)"), plan.samples)
         errors = phase_error(time, result.vector("v(stage1_a)") - result.vector("v(stage1_b)"), plan.samples)
-        return judge(errors, plan.windows)
+        verdicts = judge(errors, plan.windows)
+        # Mean core voltage over each judged window, by offset, where the deck saves it
+        if "v(core)" in result.vectors:
+            judged = [segment for segment in segments if segment.judged]
+            for segment, verdict, (first, last) in zip(judged, verdicts, plan.windows):
+                uniform = np.linspace(plan.samples[first], plan.samples[last], 4096)
+                self.core[round(segment.start, 9)] = (float(np.mean(np.interp(uniform, time, result.vector("v(core)")))),
+                                                      verdict)
+        return verdicts
+
+
+def hold(offset):
+    return Segment(SETTLE_PERIODS + MEASURED_PERIODS, offset, offset, judged=True)
 
 
 def find_edge(injected, side):
+    """The edge on one side, bracketed by a stepped sweep from the predicted centre and refined by bisection.
+    The sweep's first run reaches FIRST_REACH times the predicted edge and a second run the cap."""
     prediction = injected.prediction
     sign = 1 if side == "above" else -1
     edge = Edge(side, prediction.above if side == "above" else prediction.below)
     step = prediction.half_width / STEPS_PER_HALF_WIDTH
-    reach = max(SWEEP_REACH * abs(edge.predicted), abs(prediction.centre) + SWEEP_REACH * prediction.half_width)
+    reach = SWEEP_REACH * abs(edge.predicted)
     offsets = []
     offset = prediction.centre
     while sign * offset < reach:
         offset += sign * step
         offsets.append(offset)
+    first = [value for value in offsets if sign * value <= FIRST_REACH * abs(edge.predicted)] or offsets[:1]
+    rest = offsets[len(first):]
 
     centre = Segment(CENTRE_PERIODS, prediction.centre, prediction.centre, judged=True)
-    steps = [Segment(SETTLE_PERIODS + MEASURED_PERIODS, value, value, judged=True) for value in offsets]
-    verdicts = injected.run([centre] + steps)
+    verdicts = injected.run([centre] + [hold(value) for value in first])
     edge.runs = injected.count
     if not verdicts[0]:
         edge.note = "did not lock at the centre"
         return edge
-    unlocked = [index for index, locked in enumerate(verdicts[1:]) if not locked]
+    steps = verdicts[1:]
+    if all(steps) and rest:
+        verdicts = injected.run([centre, Segment(RAMP_PERIODS, prediction.centre, first[-1]), hold(first[-1])]
+                                + [hold(value) for value in rest])
+        edge.runs = injected.count
+        if not (verdicts[0] and verdicts[1]):
+            edge.note = f"lost lock on the way to {first[-1]:+.3%}, which the sweep had found locked"
+            return edge
+        steps += verdicts[2:]
+    unlocked = [index for index, locked in enumerate(steps) if not locked]
     if not unlocked:
-        edge.note = f"still locked at {offsets[-1]:+.3%}, the end of the sweep"
+        edge.note = f"still locked at {offsets[-1]:+.3%}, the cap of the sweep"
         return edge
-    first = unlocked[0]
-    edge.low = offsets[first - 1] if first > 0 else prediction.centre
-    edge.high = offsets[first]
+    index = unlocked[0]
+    edge.low = offsets[index - 1] if index > 0 else prediction.centre
+    edge.high = offsets[index]
 
     for _ in range(BISECTIONS):
         if abs(edge.high - edge.low) < BRACKET_FRACTION * abs(edge.predicted):
@@ -219,8 +258,8 @@ def find_edge(injected, side):
         segments = [centre]
         if edge.low != prediction.centre:
             segments.append(Segment(RAMP_PERIODS, prediction.centre, edge.low))
-        segments.append(Segment(SETTLE_PERIODS + MEASURED_PERIODS, edge.low, edge.low, judged=True))
-        segments.append(Segment(SETTLE_PERIODS + MEASURED_PERIODS, middle, middle, judged=True))
+        segments.append(hold(edge.low))
+        segments.append(hold(middle))
         verdicts = injected.run(segments)
         if not (verdicts[0] and verdicts[1]):
             edge.note = f"lost lock on the way to {edge.low:+.3%}, which the sweep had found locked"
@@ -237,6 +276,33 @@ def find_edge(injected, side):
     return edge
 
 
+# COMPARISON
+def centre_agrees(below, above, predicted_centre):
+    """Where the measured band's centre lies more than CENTRE_FRACTION of its half-width from f0, the
+    predicted centre must lie on the same side."""
+    low, high = sorted((below, above))
+    centre, half = (low + high) / 2, (high - low) / 2
+    return abs(centre) <= CENTRE_FRACTION * half or centre * predicted_centre > 0
+
+
+def edge_miss(corner, edge):
+    """The line that the comparison prints for an edge that misses, or None."""
+    if not edge.finished:
+        return f"proof miss: {corner} {edge.side} edge unfinished, {edge.note}"
+    if edge.error > ALLOWED_ERROR:
+        return (f"proof miss: {corner} {edge.side} edge measured {edge.measured:+.3%} against {edge.predicted:+.3%} "
+                f"predicted, {edge.error:.1%} off, over the {ALLOWED_ERROR:.0%} limit")
+    return None
+
+
+def centre_miss(corner, sides, prediction):
+    below, above = sides["below"].measured, sides["above"].measured
+    if centre_agrees(below, above, prediction.centre):
+        return None
+    return (f"proof miss: {corner} band centre measured {(below + above) / 2:+.3%}, more than a tenth of the "
+            f"half-width {(above - below) / 2:.3%} from f0, predicted {prediction.centre:+.3%} on the other side")
+
+
 def predictions(reports):
     result = []
     for report in reports:
@@ -245,36 +311,59 @@ def predictions(reports):
     return result
 
 
-def prove(targets, sizes, netlist, reports, folder, workers, say):
+def prove(targets, sizes, netlist, reports, folder, workers, say, keep_going=False):
+    """Both edges at each corner. Unless keep_going, the first miss stops every sweep that has not
+    finished, and the runs in flight end before it returns."""
     table = corners_module.load(targets["tool.corners_file"])
+    stop = threading.Event()
+    expected = {}
     jobs = []
     for report, prediction in zip(reports, predictions(reports)):
+        expected[report.corner] = prediction
         for side in ("below", "above"):
             injected = Injected(table[report.corner], targets["tool.kit"], netlist, sizes["clipper"], prediction,
-                                report.amplitude, targets["ring.stage3_load"], Path(folder) / report.corner / side)
+                                targets["ring.stage3_load"], Path(folder) / report.corner / side, stop=stop,
+                                amplitude=f"0 {report.amplitude:.6g}", saves=[])
             jobs.append((report.corner, side, injected))
 
     def work(job):
         corner, side, injected = job
         try:
-            edge = find_edge(injected, side)
+            return find_edge(injected, side)
+        except Stopped:
+            return None
         except ToolError as error:
-            edge = Edge(side, injected.prediction.above if side == "above" else injected.prediction.below,
+            return Edge(side, injected.prediction.above if side == "above" else injected.prediction.below,
                         runs=injected.count, note=str(error))
-        say(f"{corner} {side}: " + (f"{edge.measured:+.3%} measured against {edge.predicted:+.3%} predicted"
-                                    if edge.finished else edge.note))
-        return corner, edge
 
+    edges, misses = {}, []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        outcome = list(pool.map(work, jobs))
-    edges = {}
-    for corner, edge in outcome:
-        edges.setdefault(corner, {})[edge.side] = edge
-    return edges
+        pending = {pool.submit(work, job): job for job in jobs}
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                corner, side, _ = pending.pop(future)
+                edge = future.result()
+                if edge is None:
+                    continue
+                edges.setdefault(corner, {})[side] = edge
+                if edge.finished:
+                    say(f"{corner} {side}: {edge.measured:+.3%} measured against {edge.predicted:+.3%} predicted")
+                lines = [edge_miss(corner, edge)]
+                sides = edges[corner]
+                if len(sides) == 2 and all(item.finished for item in sides.values()):
+                    lines.append(centre_miss(corner, sides, expected[corner]))
+                for line in filter(None, lines):
+                    say(line)
+                    misses.append(line)
+            if misses and not keep_going:
+                stop.set()
+    return edges, misses
 
 
-def passed(edges):
-    return all(edge.finished and edge.error <= ALLOWED_ERROR for sides in edges.values() for edge in sides.values())
+def passed(edges, misses):
+    complete = all(len(sides) == 2 for sides in edges.values()) and bool(edges)
+    return complete and not misses
 
 
 # REPORT
@@ -288,7 +377,13 @@ def table_rows(edges, reports):
     rows = []
     for prediction in predictions(reports):
         for side in ("below", "above"):
-            edge = edges[prediction.corner][side]
+            edge = edges.get(prediction.corner, {}).get(side)
+            if edge is None:
+                rows.append({"corner": prediction.corner, "edge": side,
+                             "predicted_pct": f"{(prediction.above if side == 'above' else prediction.below) * 100:+.3f}",
+                             "measured_pct": "", "bracket_pct": "", "error_pct": "", "doubled_q_error_pct": "",
+                             "runs": "", "verdict": "not run", "note": "stopped after an earlier miss"})
+                continue
             row = {
                 "corner": prediction.corner,
                 "edge": side,
@@ -309,7 +404,28 @@ def report_csv(rows):
     return csv_text(list(rows[0]), [list(row.values()) for row in rows])
 
 
-def report_markdown(rows, command):
+def centre_rows(edges, reports):
+    rows = []
+    for prediction in predictions(reports):
+        sides = edges.get(prediction.corner, {})
+        if len(sides) < 2 or not all(edge.finished for edge in sides.values()):
+            continue
+        below, above = sides["below"].measured, sides["above"].measured
+        centre, half = (below + above) / 2, (above - below) / 2
+        applies = abs(centre) > CENTRE_FRACTION * half
+        rows.append({
+            "corner": prediction.corner,
+            "measured_centre_pct": f"{centre * 100:+.3f}",
+            "measured_half_width_pct": f"{half * 100:.3f}",
+            "predicted_centre_pct": f"{prediction.centre * 100:+.3f}",
+            "predicted_half_width_pct": f"{prediction.half_width * 100:.3f}",
+            "verdict": ("pass" if centre_agrees(below, above, prediction.centre) else "miss") if applies
+            else "within a tenth of the half-width",
+        })
+    return rows
+
+
+def report_markdown(rows, centres, command):
     lines = [
         "# Tool proof",
         "",
@@ -321,5 +437,15 @@ def report_markdown(rows, command):
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
+        lines.append("| " + " | ".join(row.values()) + " |")
+    lines += [
+        "",
+        "Where the measured centre lies more than a tenth of the measured half-width from f0, the predicted",
+        "centre must lie on the same side.",
+        "",
+        "| Corner | Measured centre | Measured half-width | Predicted centre | Predicted half-width | Verdict |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in centres:
         lines.append("| " + " | ".join(row.values()) + " |")
     return "\n".join(lines) + "\n"

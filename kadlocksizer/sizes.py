@@ -32,9 +32,14 @@ CLIPPER_KEYS = {
     "clip.pfet_length": "length",
     "mirror.nfet_width": "nfet_width",
     "mirror.pfet_width": "pfet_width",
+    "cancel.nfet_width": "nfet_width",
+    "cancel.pfet_width": "pfet_width",
+    "cancel.length": "length",
     "drive.resistance": "resistance",
     "drive.nfet_bias": "voltage",
     "drive.pfet_bias": "voltage",
+    "drive.cancel_nfet_bias": "voltage",
+    "drive.cancel_pfet_bias": "voltage",
 }
 
 KEYS = {"ring": RING_KEYS, "clipper": CLIPPER_KEYS}

@@ -42,6 +42,29 @@ def test_half_wave_rectified_sine():
     assert result.i1 == pytest.approx(peak / 2, rel=0.01)
 
 
+def test_linear_path_of_known_slope_takes_out_only_the_fundamental():
+    amplitude, slope = 0.7, 4e-4
+    voltages, currents = curve("half_wave")
+    bare = fourier.harmonics(voltages, currents, 0.0, amplitude)
+    net = fourier.harmonics(voltages, currents - slope * voltages, 0.0, amplitude)
+    peak = 1e-3 * amplitude
+    assert bare.i1 - net.i1 == pytest.approx(slope * amplitude, rel=1e-9)
+    assert net.i1 == pytest.approx(peak / 2 - slope * amplitude, rel=0.01)
+    assert net.i0 == pytest.approx(peak / math.pi, rel=0.01)
+    # A half-wave rectified sine has no odd harmonic above the first.
+    assert abs(net.i3) < 1e-3 * peak
+    assert net.i3 == pytest.approx(bare.i3, abs=1e-15)
+
+
+def test_linear_path_on_a_cubic():
+    amplitude, slope = 0.8, 2e-4
+    voltages, currents = curve("cubic")
+    net = fourier.harmonics(voltages, currents - slope * voltages, 0.0, amplitude)
+    assert net.i1 == pytest.approx(3e-3 * amplitude**3 / 4 - slope * amplitude, rel=0.01)
+    assert net.i3 == pytest.approx(1e-3 * amplitude**3 / 4, rel=0.01)
+    assert net.i0 == pytest.approx(0.0, abs=1e-9)
+
+
 def test_drive_beyond_the_sweep_fails():
     with pytest.raises(fourier.CurveError, match="leaves the swept range"):
         fourier.harmonics(*curve("line"), bias=0.5, amplitude=0.6)

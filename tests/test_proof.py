@@ -198,3 +198,64 @@ def test_schedule_is_phase_continuous_with_whole_turns():
     pairs = np.array(plan.phase.split(), dtype=float).reshape(-1, 2)
     assert np.all(np.diff(pairs[:, 0]) > 0) and np.all(np.diff(pairs[:, 1]) > 0)
     assert pairs[-1, 1] == pytest.approx(60 * 2 * math.pi)
+
+
+# SWEEP IN TWO RUNS
+def test_sweep_stops_after_its_first_run_when_the_edge_lies_inside():
+    ring = Synthetic(predicted(0.03), -0.03, 0.03)
+    edge = proof.find_edge(ring, "above")
+    first_run = ring.offsets[:8]
+    assert max(first_run) <= proof.FIRST_REACH * 0.03 + 1e-12
+    assert edge.finished and edge.error < 0.05
+
+
+def test_sweep_goes_on_to_the_cap_only_while_locked():
+    ring = Synthetic(predicted(0.02), -0.05, 0.05)
+    edge = proof.find_edge(ring, "above")
+    assert edge.finished and edge.measured == pytest.approx(0.05, abs=0.001)
+    assert max(ring.offsets) <= proof.SWEEP_REACH * 0.02 + 0.02 / proof.STEPS_PER_HALF_WIDTH
+
+
+def test_halved_prediction_of_an_edge_thirty_percent_out_is_still_reached():
+    ring = Synthetic(predicted(0.03 / 2), -0.039, 0.039)
+    edge = proof.find_edge(ring, "below")
+    assert edge.finished and edge.error > proof.ALLOWED_ERROR
+    assert "over the 30% limit" in proof.edge_miss("tt", edge)
+
+
+# CENTRE RULE
+@pytest.mark.parametrize("shift", [0.0049, -0.0049])
+def test_centre_within_a_tenth_of_the_half_width_needs_no_side(shift):
+    assert proof.centre_agrees(-0.05 + shift, 0.05 + shift, -shift)
+    assert proof.centre_agrees(0.05 + shift, -0.05 + shift, -shift)
+
+
+@pytest.mark.parametrize("shift", [0.0051, -0.0051])
+def test_centre_past_a_tenth_of_the_half_width_needs_the_same_side(shift):
+    assert proof.centre_agrees(-0.05 + shift, 0.05 + shift, shift / 10)
+    assert not proof.centre_agrees(-0.05 + shift, 0.05 + shift, -shift / 10)
+    assert not proof.centre_agrees(0.05 + shift, -0.05 + shift, -shift / 10)
+
+
+def test_centre_miss_prints_a_line():
+    sides = {"below": proof.Edge("below", -0.04, low=-0.039, high=-0.041, finished=True),
+             "above": proof.Edge("above", 0.05, low=0.059, high=0.061, finished=True)}
+    assert proof.centre_miss("ss", sides, predicted(0.05, centre=0.01)) is None
+    line = proof.centre_miss("ss", sides, predicted(0.05, centre=-0.01))
+    assert line.startswith("proof miss: ss band centre measured +1.000%")
+
+
+def test_edge_within_the_limit_prints_no_miss():
+    edge = proof.Edge("above", 0.05, low=0.0640, high=0.0649, finished=True)
+    assert proof.edge_miss("tt", edge) is None
+    edge = proof.Edge("above", 0.05, low=0.0651, high=0.0652, finished=True)
+    assert "over the 30% limit" in proof.edge_miss("tt", edge)
+
+
+def test_proof_with_a_miss_or_a_missing_edge_fails():
+    edge = proof.Edge("above", 0.05, low=0.05, high=0.051, finished=True)
+    both = {"tt": {"below": edge, "above": edge}}
+    assert proof.passed(both, [])
+    assert not proof.passed(both, ["proof miss: tt above"])
+    assert not proof.passed({"tt": {"above": edge}}, [])
+    assert not proof.passed({}, [])

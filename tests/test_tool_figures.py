@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kadlocksizer import corners, measure, runner, sizes
+from kadlocksizer import corners, fourier, measure, runner, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "xschem" / "ring.spice"
@@ -36,10 +36,7 @@ def test_f0_agrees_with_the_ring_free_testbench(tt, clipper, tmp_path):
     title, body = bench.split("\n", 1)
     at_rest = "\n".join([
         measure.render("clipper.sp.j2", clipper=clipper),
-        f"Vrest_n rest_n 0 {clipper['drive.nfet_bias']}",
-        f"Vrest_p rest_p 0 {{vdd - {clipper['drive.pfet_bias']}}}",
-        "Xclipper_a vdd vss rest_n rest_p stage1_a clipper",
-        "Xclipper_b vdd vss rest_n rest_p stage1_b clipper",
+        measure.render("harmonic_rest.sp.j2", clipper=clipper),
     ])
     deck = "\n".join([title, corners.header(tt, "sky130A"), f".include {NETLIST}", at_rest, body])
     result = runner.run(runner.Job("ring_free", tmp_path / "bench", deck))
@@ -81,7 +78,16 @@ def test_delivered_current_averages_to_zero(tt, clipper, tmp_path):
 
 
 def test_clipper_pulls_down_at_the_top_and_up_at_the_bottom(tt, clipper, tmp_path):
-    drive, injected = measure.clipper_curve(tt, "sky130A", clipper, 0.55, tmp_path)
+    transfer = measure.clipper_curve(tt, "sky130A", clipper, 0.55, tmp_path)
+    drive, injected = transfer.drive, transfer.bare
     middle = np.argmin(np.abs(drive))
     assert injected[-1] < -10e-6 and injected[0] > 10e-6
     assert abs(injected[middle]) < 0.02 * min(abs(injected[0]), abs(injected[-1]))
+
+
+def test_canceller_takes_out_part_of_the_fundamental(tt, clipper, tmp_path):
+    transfer = measure.clipper_curve(tt, "sky130A", clipper, 0.53, tmp_path)
+    bare = fourier.harmonics(transfer.drive, transfer.bare, 0.0, 0.6)
+    net = fourier.harmonics(transfer.drive, transfer.net, 0.0, 0.6)
+    assert abs(net.i1) < 0.25 * abs(bare.i1)
+    assert net.i3 == pytest.approx(bare.i3, rel=0.1)

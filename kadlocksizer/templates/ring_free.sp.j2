@@ -13,12 +13,7 @@ Icore vdd core pwl(0 0 1n 0 1.05n {{ core_current }})
 Iinject_a vss stage1_a {{ inject_dc }}
 Iinject_b vss stage1_b {{ inject_dc }}
 
-* HARMONIC GENERATOR AT REST
-* The clipper's mirrors load the stage-1 nodes as in the block, with its drive held at its bias.
-Vrest_n rest_n 0 {{ clipper["drive.nfet_bias"] }}
-Vrest_p rest_p 0 {vdd - {{ clipper["drive.pfet_bias"] }}}
-Xclipper_a vdd vss rest_n rest_p stage1_a clipper
-Xclipper_b vdd vss rest_n rest_p stage1_b clipper
+{% include "harmonic_rest.sp.j2" %}
 
 * LEVEL SHIFTER INPUT
 Cload_a stage3_a vss {{ stage3_load }}

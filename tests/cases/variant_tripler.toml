@@ -43,7 +43,16 @@ pfet_length = 0.15
 nfet_width = 3.0
 pfet_width = 7.0
 
+# Canceller widths solved at tt and 0.60 V of drive for zero net DC and fundamental at the held node, from
+# the tool's DC sweep, and checked there on the drawn widths (0.00 uA and 0.38 uA left).
+[clipper.cancel]
+nfet_width = 1.21
+pfet_width = 3.248
+length = 1.0
+
 [clipper.drive]
 resistance = 3000.0
 nfet_bias = 0.40
 pfet_bias = 0.40
+cancel_nfet_bias = 0.9
+cancel_pfet_bias = 1.3
