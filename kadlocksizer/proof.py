@@ -211,20 +211,27 @@ def hold(offset):
     return Segment(SETTLE_PERIODS + MEASURED_PERIODS, offset, offset, judged=True)
 
 
+def reach(prediction, edge, factor):
+    """How far a sweep goes on the edge's side: factor times the predicted edge's distance from f0, or from
+    the predicted centre where that goes further. A band whose centre lies well off f0 has one edge close to
+    f0, and a cap of a few times that distance could stop short of a true edge that the relation misses."""
+    sign = 1 if edge.side == "above" else -1
+    return max(factor * abs(edge.predicted), sign * prediction.centre + factor * prediction.half_width)
+
+
 def find_edge(injected, side):
     """The edge on one side, bracketed by a stepped sweep from the predicted centre and refined by bisection.
-    The sweep's first run reaches FIRST_REACH times the predicted edge and a second run the cap."""
+    The sweep's first run reaches FIRST_REACH and a second run, only while still locked, SWEEP_REACH."""
     prediction = injected.prediction
     sign = 1 if side == "above" else -1
     edge = Edge(side, prediction.above if side == "above" else prediction.below)
     step = prediction.half_width / STEPS_PER_HALF_WIDTH
-    reach = SWEEP_REACH * abs(edge.predicted)
     offsets = []
     offset = prediction.centre
-    while sign * offset < reach:
+    while sign * offset < reach(prediction, edge, SWEEP_REACH):
         offset += sign * step
         offsets.append(offset)
-    first = [value for value in offsets if sign * value <= FIRST_REACH * abs(edge.predicted)] or offsets[:1]
+    first = [value for value in offsets if sign * value <= reach(prediction, edge, FIRST_REACH)] or offsets[:1]
     rest = offsets[len(first):]
 
     centre = Segment(CENTRE_PERIODS, prediction.centre, prediction.centre, judged=True)
@@ -425,6 +432,11 @@ def centre_rows(edges, reports):
     return rows
 
 
+def markdown_table(header, rows):
+    return (["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+            + ["| " + " | ".join(row.values()) + " |" for row in rows])
+
+
 def report_markdown(rows, centres, command):
     lines = [
         "# Tool proof",
@@ -433,19 +445,15 @@ def report_markdown(rows, centres, command):
         f"Each measured edge is the midpoint of its final bracket. The limit on the error is {ALLOWED_ERROR:.0%}.",
         "The doubled-Q column compares the same measured edge with a prediction that uses twice the measured Q.",
         "",
-        "| Corner | Edge | Predicted | Measured | Bracket | Error | Doubled-Q error | Runs | Verdict | Note |",
-        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for row in rows:
-        lines.append("| " + " | ".join(row.values()) + " |")
+    lines += markdown_table(["Corner", "Edge", "Predicted", "Measured", "Bracket", "Error", "Doubled-Q error", "Runs",
+                             "Verdict", "Note"], rows)
     lines += [
         "",
         "Where the measured centre lies more than a tenth of the measured half-width from f0, the predicted",
         "centre must lie on the same side.",
         "",
-        "| Corner | Measured centre | Measured half-width | Predicted centre | Predicted half-width | Verdict |",
-        "|---|---|---|---|---|---|",
     ]
-    for row in centres:
-        lines.append("| " + " | ".join(row.values()) + " |")
+    lines += markdown_table(["Corner", "Measured centre", "Measured half-width", "Predicted centre",
+                             "Predicted half-width", "Verdict"], centres)
     return "\n".join(lines) + "\n"

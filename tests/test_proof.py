@@ -259,3 +259,23 @@ def test_proof_with_a_miss_or_a_missing_edge_fails():
     assert not proof.passed(both, ["proof miss: tt above"])
     assert not proof.passed({"tt": {"above": edge}}, [])
     assert not proof.passed({}, [])
+
+
+def test_halved_prediction_of_an_edge_near_f0_is_still_reached():
+    """A band centred 2.2% above f0 with a 5.8% half-width: halved, its lower edge is predicted at -0.7%,
+    and three times that would stop at -2.1%, short of the true edge at -4.4%."""
+    ring = Synthetic(predicted(0.0585 / 2, centre=0.0222), -0.044, 0.064)
+    edge = proof.find_edge(ring, "below")
+    assert edge.finished and edge.error > proof.ALLOWED_ERROR
+    assert "over the 30% limit" in proof.edge_miss("ss", edge)
+
+
+def test_reach_in_both_directions_of_the_centre():
+    below = proof.Edge("below", -0.02 + 0.01)
+    above = proof.Edge("above", 0.02 + 0.01)
+    prediction = predicted(0.02, centre=0.01)
+    assert proof.reach(prediction, below, 3.0) == pytest.approx(0.05)
+    assert proof.reach(prediction, above, 3.0) == pytest.approx(0.09)
+    flipped = predicted(0.02, centre=-0.01)
+    assert proof.reach(flipped, proof.Edge("below", -0.03), 3.0) == pytest.approx(0.09)
+    assert proof.reach(flipped, proof.Edge("above", 0.01), 3.0) == pytest.approx(0.05)
