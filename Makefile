@@ -5,8 +5,10 @@ KIT := sky130A
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 SIZES := design/tripler.toml
 CELLS := ring
+SCHEMATICS := ring clipper ref_buffer
+NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice)
 
-.PHONY: all views schematics layouts signoff test report proof proof-variant q-check relation clean
+.PHONY: all views schematics layouts signoff test report proof proof-variant q-check front-end relation clean
 .PRECIOUS: build/layout/%.tcl
 
 all: signoff
@@ -40,22 +42,22 @@ build/layout/%.gds: build/layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1 < /dev/null
 	test -s $@
 
-schematics: $(CELLS:%=build/xschem/%.spice)
+schematics: $(NETLISTS)
 layouts: $(CELLS:%=build/layout/%.gds)
 views: schematics layouts
 
 # TOOL REPORT
-report: build/xschem/ring.spice $(VENV)/.installed
+report: $(NETLISTS) $(VENV)/.installed
 	$(PY) -m kadlocksizer evaluate
 
 # TOOL PROOF
 relation: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_lockrange.py
 
-proof: build/xschem/ring.spice $(VENV)/.installed
+proof: $(NETLISTS) $(VENV)/.installed
 	$(PY) -m kadlocksizer proof
 
-q-check: build/xschem/ring.spice $(VENV)/.installed
+q-check: $(NETLISTS) $(VENV)/.installed
 	$(PY) -m kadlocksizer q-check
 
 VARIANT := tests/cases/variant_tripler.toml
@@ -63,12 +65,26 @@ VARIANT := tests/cases/variant_tripler.toml
 build/variant/sizes.tcl: $(VARIANT) kadlocksizer/sizes.py $(VENV)/.installed
 	$(PY) -m kadlocksizer sizes-tcl --sizes $(VARIANT) --out $@
 
-build/variant/ring.spice: xschem/ring.sch xschem/ring.sym xschem/xschemrc build/variant/sizes.tcl
+build/variant/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/variant/sizes.tcl
 	$(call netlist,build/variant/sizes.tcl)
 
-proof-variant: build/variant/ring.spice $(VENV)/.installed
-	$(PY) -m kadlocksizer proof --keep-going --sizes $(VARIANT) --netlist build/variant/ring.spice \
-		--work build/proof_variant --out runs/variant
+proof-variant: $(SCHEMATICS:%=build/variant/%.spice) $(VENV)/.installed
+	$(PY) -m kadlocksizer proof --keep-going --targets tests/cases/variant_targets.toml --netlist build/variant/ring.spice \
+		--clipper-netlist build/variant/clipper.spice --work build/proof_variant --out runs/variant
+
+# FRONT-END STUDY
+FRONT_END := design/front_end_limiter.toml
+
+build/front_end/sizes.tcl: $(FRONT_END) kadlocksizer/sizes.py $(VENV)/.installed
+	$(PY) -m kadlocksizer sizes-tcl --sizes $(FRONT_END) --out $@
+
+build/front_end/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/front_end/sizes.tcl
+	$(call netlist,build/front_end/sizes.tcl)
+
+front-end: $(SCHEMATICS:%=build/front_end/%.spice) $(VENV)/.installed
+	$(PY) -m kadlocksizer evaluate --netlist build/front_end/ring.spice \
+		--clipper-netlist build/front_end/clipper.spice --buffer-netlist build/front_end/ref_buffer.spice \
+		--work build/front_end/tool --out runs/front_end
 
 # SIGN-OFF
 signoff: views

@@ -34,12 +34,18 @@ def _say(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def _measured(args, work):
+def _front(args):
     from kadlocksizer import evaluate
 
     targets = evaluate.load_targets(args.targets)
-    sizes = sizes_module.load(args.sizes, targets["tool.kit"])
-    return targets, sizes, evaluate.evaluate(targets, sizes, args.netlist, work, _say)
+    return targets, evaluate.front_end(targets, args.clipper_netlist, args.buffer_netlist)
+
+
+def _measured(args, work):
+    from kadlocksizer import evaluate
+
+    targets, front = _front(args)
+    return targets, front, evaluate.evaluate(targets, front, args.netlist, work, _say)
 
 
 def command_evaluate(args):
@@ -57,9 +63,9 @@ def command_evaluate(args):
 def command_proof(args):
     from kadlocksizer import proof
 
-    targets, sizes, reports = _measured(args, Path(args.work) / "measure")
+    targets, front, reports = _measured(args, Path(args.work) / "measure")
     workers = args.workers or targets["tool.workers"]
-    edges, misses = proof.prove(targets, sizes, args.netlist, reports, Path(args.work) / "sweeps", workers, _say,
+    edges, misses = proof.prove(targets, front, args.netlist, reports, Path(args.work) / "sweeps", workers, _say,
                                 args.keep_going)
     rows = proof.table_rows(edges, reports)
     command = " ".join(["kadlocksizer", *args.argv])
@@ -71,11 +77,10 @@ def command_proof(args):
 
 
 def command_q_check(args):
-    from kadlocksizer import evaluate, qcheck
+    from kadlocksizer import qcheck
 
-    targets = evaluate.load_targets(args.targets)
-    sizes = sizes_module.load(args.sizes, targets["tool.kit"])
-    outcome = qcheck.check(targets, sizes, args.netlist, args.work, _say)
+    targets, front = _front(args)
+    outcome = qcheck.check(targets, front, args.netlist, args.work, _say)
     comparison, misses = qcheck.verdict_lines(outcome)
     command = " ".join(["kadlocksizer", *args.argv])
     _write(Path(args.out) / "q_check.md", qcheck.report_markdown(outcome, comparison, misses, command))
@@ -89,8 +94,10 @@ def command_q_check(args):
 
 def tool_arguments(command, work):
     command.add_argument("--targets", default="design/targets.toml")
-    command.add_argument("--sizes", default="design/tripler.toml")
     command.add_argument("--netlist", default="build/xschem/ring.spice")
+    command.add_argument("--clipper-netlist", default="build/xschem/clipper.spice")
+    command.add_argument("--buffer-netlist", default=None,
+                         help="drive the harmonic generator from this reference buffer instead of the stand-in")
     command.add_argument("--work", default=work)
     command.add_argument("--out", default="runs")
 

@@ -2,8 +2,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from kadlocksizer import corners as corners_module
-from kadlocksizer import fourier, locked, lockrange, measure
+from kadlocksizer import fourier, frontend, locked, lockrange, measure
 from kadlocksizer.errors import ToolError
 from kadlocksizer.files import csv_text, read_toml
 
@@ -22,7 +24,14 @@ TARGET_KEYS = {
     "ring.first_current": float,
     "ring.tolerance": float,
     "ring.probes": int,
+    "drive.reference_dc": float,
+    "drive.source_resistance": float,
     "drive.buffer_gain": float,
+    "drive.stand_in_resistance": float,
+    "drive.drive_n_bias": float,
+    "drive.drive_p_bias": float,
+    "drive.cancel_n_bias": float,
+    "drive.cancel_p_bias": float,
     "drive.smallest_reference": float,
     "drive.largest_reference": float,
     "margin.edge": float,
@@ -67,7 +76,9 @@ class CornerReport:
     q: float
     loop_close: float
     loop_gain: float
+    reference: float
     amplitude: float
+    buffer: frontend.BufferRun
     rest: float
     own: fourier.Harmonics
     own_bare: fourier.Harmonics
@@ -81,48 +92,69 @@ class CornerReport:
     shortfall: float
 
 
-def drives(corner, targets):
-    gain = targets["drive.buffer_gain"]
-    reference = float(corner.params.get("ref_amplitude", 0.0))
-    if reference <= 0:
+def references(corner, targets):
+    own = float(corner.params.get("ref_amplitude", 0.0))
+    if own <= 0:
         raise TargetError(f"{corner.name}: the corner sets no ref_amplitude")
-    return (reference * gain, targets["drive.smallest_reference"] * gain, targets["drive.largest_reference"] * gain)
+    return own, targets["drive.smallest_reference"], targets["drive.largest_reference"]
 
 
-def evaluate_corner(corner, targets, sizes, netlist, folder, say):
+def front_end(targets, clipper_netlist, buffer_netlist=None):
+    """Without a buffer netlist, ideal sines about the biases of design/targets.toml stand in for the buffer.
+    The pfet biases are measured down from vdd."""
+    bias = {"drive_n": f"{targets['drive.drive_n_bias']:g}", "drive_p": f"{{vdd - {targets['drive.drive_p_bias']:g}}}",
+            "cancel_n": f"{targets['drive.cancel_n_bias']:g}", "cancel_p": f"{{vdd - {targets['drive.cancel_p_bias']:g}}}"}
+    return measure.FrontEnd(Path(clipper_netlist), Path(buffer_netlist) if buffer_netlist else None,
+                            targets["drive.reference_dc"], targets["drive.source_resistance"],
+                            targets["drive.buffer_gain"], bias, targets["drive.stand_in_resistance"])
+
+
+def evaluate_corner(corner, targets, front, netlist, folder, say):
     kit = targets["tool.kit"]
     load = targets["ring.stage3_load"]
-    clipper = sizes["clipper"]
-    free, _ = measure.current_for(targets["ring.frequency"], corner, kit, netlist, clipper, targets["ring.first_current"],
+    frequency = targets["ring.frequency"]
+    free, _ = measure.current_for(frequency, corner, kit, netlist, front, targets["ring.first_current"],
                                   load, targets["ring.tolerance"], targets["ring.probes"], folder / "free")
     say(f"{corner.name}: {free.core_current * 1e6:.1f} uA gives {free.f0 / 1e9:.4f} GHz, "
         f"I_osc {free.i_osc * 1e6:.1f} uA")
 
-    transfer = measure.clipper_curve(corner, kit, clipper, free.stage1_voltage, folder / "clipper")
-    amplitude, small, large = drives(corner, targets)
-    source = f"{corner.name} harmonic generator"
-    own = fourier.harmonics(transfer.drive, transfer.net, 0.0, amplitude, source)
-    own_bare = fourier.harmonics(transfer.drive, transfer.bare, 0.0, amplitude, f"{corner.name} clipper")
-    smallest = fourier.harmonics(transfer.drive, transfer.net, 0.0, small, source)
-    largest = fourier.harmonics(transfer.drive, transfer.net, 0.0, large, source)
-    say(f"{corner.name}: I3 {abs(smallest.i3) * 1e6:.2f} uA at the smallest drive, "
+    own_reference, small, large = references(corner, targets)
+    amplitudes = sorted({own_reference, small, large})
+    buffer = frontend.drives_for(corner, kit, front, free.stage1_voltage, free.f0 / 3, amplitudes, folder / "buffer")
+    drives = dict(zip(amplitudes, buffer.drives))
+    say(f"{corner.name}: the drive is " + ", ".join(f"{drives[value].amplitude:.3f} V at {value:g} V"
+                                                     for value in amplitudes)
+        + (f", settled in {buffer.settle_ns:.1f} ns" if buffer.settle_ns is not None else " from the stand-in"))
+
+    harmonics = {}
+    for value in amplitudes:
+        drive = drives[value]
+        transfer = measure.clipper_curve(corner, kit, front, free.stage1_voltage, drive.means,
+                                         folder / f"clipper_{value:g}")
+        source = f"{corner.name} harmonic generator at {value:g} V of reference"
+        harmonics[value] = (fourier.harmonics_of_shape(transfer.drive, transfer.net, drive.shape, source),
+                            fourier.harmonics_of_shape(transfer.drive, transfer.bare, drive.shape, source))
+    own, own_bare = harmonics[own_reference]
+    smallest, largest = harmonics[small][0], harmonics[large][0]
+    say(f"{corner.name}: I3 {abs(smallest.i3) * 1e6:.2f} uA at the smallest reference, "
         f"I3/I1 {largest.ratio:.3f} at the largest")
 
     # The free-running ring already carries the harmonic generator's rest current, so only the change
     # of the DC term under drive moves the centre.
-    rest = transfer.rest()
-    centre_shift = measure.centre_shift(corner, kit, netlist, clipper, free, own.i0 - rest, load, folder / "offset")
+    at_rest = measure.clipper_curve(corner, kit, front, free.stage1_voltage, buffer.rest, folder / "clipper_rest")
+    rest = float(np.interp(0.0, at_rest.drive, at_rest.net))
+    centre_shift = measure.centre_shift(corner, kit, netlist, front, free, own.i0 - rest, load, folder / "offset")
     offset = abs(centre_shift)
 
-    loop = measure.loop(corner, kit, netlist, clipper, free, load, folder / "loop")
+    loop = measure.loop(corner, kit, netlist, front, free, load, folder / "loop")
     say(f"{corner.name}: Q {loop.q:.3f}, loop phase closes at {loop.f_close / 1e9:.4f} GHz")
 
-    running = locked.locked(corner, kit, netlist, clipper, free.core_current, free.f0, (small, large), load,
+    running = locked.locked(corner, kit, netlist, front, free.core_current, free.f0, (small, large), load,
                             folder / "locked")
-    say(f"{corner.name}: spur {running[0].spur_dbc:.1f} dBc at the smallest drive, "
+    say(f"{corner.name}: spur {running[0].spur_dbc:.1f} dBc at the smallest reference, "
         f"{running[1].spur_dbc:.1f} dBc at the largest")
 
-    band = lockrange.predicted_band(abs(smallest.i3), free.i_osc, free.f0, loop.q, targets["ring.frequency"])
+    band = lockrange.predicted_band(abs(smallest.i3), free.i_osc, free.f0, loop.q, frequency)
     residual = targets["margin.residual"]
     error = targets["margin.tool_error"]
     narrowing = targets["margin.extraction_narrowing"]
@@ -130,22 +162,23 @@ def evaluate_corner(corner, targets, sizes, netlist, folder, say):
     return CornerReport(
         corner=corner.name, core_current=free.core_current, f0=free.f0, core_voltage=free.core_voltage,
         stage1_voltage=free.stage1_voltage, i_osc=free.i_osc, q=loop.q, loop_close=loop.f_close, loop_gain=loop.gain,
-        amplitude=amplitude, rest=rest, own=own, own_bare=own_bare, smallest=smallest, largest=largest,
-        running=running, offset=offset, centre_shift=centre_shift, band=band,
-        required=required, shortfall=max(0.0, required - band.narrower),
+        reference=own_reference, amplitude=drives[own_reference].amplitude, buffer=buffer, rest=rest, own=own,
+        own_bare=own_bare, smallest=smallest, largest=largest, running=running, offset=offset,
+        centre_shift=centre_shift, band=band, required=required, shortfall=max(0.0, required - band.narrower),
     )
 
 
-def evaluate(targets, sizes, netlist, folder, say):
+def evaluate(targets, front, netlist, folder, say):
     table = corners_module.load(targets["tool.corners_file"])
     missing = [name for name in targets["tool.corners"] if name not in table]
     if missing:
         raise TargetError(f"{targets['tool.corners_file']} has no corner {', '.join(missing)}")
     if not Path(netlist).is_file():
         raise TargetError(f"the ring's schematic netlist {netlist} is missing; run make schematics")
+    front.values()
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=targets["tool.workers"]) as pool:
-        futures = [pool.submit(evaluate_corner, table[name], targets, sizes, netlist, folder / name, say)
+        futures = [pool.submit(evaluate_corner, table[name], targets, front, netlist, folder / name, say)
                    for name in targets["tool.corners"]]
         return [future.result() for future in futures]
 
@@ -161,7 +194,15 @@ COLUMNS = [
     ("q", "{:.3f}", lambda r: r.q),
     ("loop_close_ghz", "{:.4f}", lambda r: r.loop_close / 1e9),
     ("loop_gain_at_close", "{:.4f}", lambda r: r.loop_gain),
+    ("reference_v", "{:.2f}", lambda r: r.reference),
     ("drive_v", "{:.3f}", lambda r: r.amplitude),
+    ("drive_smallest_reference_v", "{:.3f}", lambda r: r.buffer.drives[0].amplitude),
+    ("drive_largest_reference_v", "{:.3f}", lambda r: r.buffer.drives[-1].amplitude),
+    ("drive_settling_ns", "{:.1f}", lambda r: r.buffer.settle_ns),
+    ("front_end_supply_rest_ma", "{:.3f}", lambda r: None if r.buffer.rest_supply is None
+     else r.buffer.rest_supply * 1e3),
+    ("front_end_supply_driven_ma", "{:.3f}", lambda r: None if r.buffer.rest_supply is None
+     else max(drive.supply for drive in r.buffer.drives) * 1e3),
     ("rest_ua", "{:.2f}", lambda r: r.rest * 1e6),
     ("i0_ua", "{:.2f}", lambda r: r.own.i0 * 1e6),
     ("i1_ua", "{:.2f}", lambda r: abs(r.own.i1) * 1e6),
@@ -173,7 +214,7 @@ COLUMNS = [
 ]
 for index, label in enumerate(("smallest", "largest")):
     COLUMNS += [
-        (f"running_{label}_drive_v", "{:.3f}", lambda r, i=index: r.running[i].amplitude),
+        (f"running_{label}_reference_v", "{:.2f}", lambda r, i=index: r.running[i].amplitude),
         (f"running_{label}_i0_ua", "{:.2f} / {:.2f}", lambda r, i=index: (r.running[i].i0["a"] * 1e6,
                                                                             r.running[i].i0["b"] * 1e6)),
         (f"running_{label}_i1_ua", "{:.2f} / {:.2f}", lambda r, i=index: (r.running[i].i1["a"] * 1e6,
@@ -194,6 +235,8 @@ COLUMNS += [
 
 
 def cell(form, value):
+    if value is None:
+        return "stand-in"
     return form.format(*value) if isinstance(value, tuple) else form.format(value)
 
 
@@ -207,10 +250,15 @@ def report_markdown(reports, command):
         "# Tool report",
         "",
         f"Made by `{command}`. Each column is one corner. Currents are amplitudes at the stage-1 node of one ring.",
+        *(["The reference buffer drives both clippers into held stage-1 nodes. The drive is the fundamental at",
+           "one clipping device's input, and the front end's supply current includes the clippers' mirrors."]
+          if reports[0].buffer.settle_ns is not None else
+          ["The ideal stand-in of design/targets.toml drives both clippers in place of the reference buffer."]),
         "I0, I1 and I3 are those of the net current of the clipper and canceller into the held node under the",
-        "corner's own drive, and bare is the clipper alone. The running rows come from the ring locked at f0,",
-        "as the mirrors and canceller deliver into each swinging stage-1 node (a / b), with the spur of the",
-        "stage-3 difference from a coherent FFT over 16 reference periods of the same run.",
+        "drive waveform at the corner's own reference, and bare is the clipper with its canceller off. The",
+        "running rows come from the ring locked at f0 through the same drive, as the mirrors and canceller",
+        "deliver into each swinging stage-1 node (a / b), with the spur of the stage-3 difference from a",
+        "coherent FFT over 16 reference periods of the same run.",
         "The lock relation uses I3 at the smallest drive. The margin P is that of the architecture's Lock range section.",
         "",
         "| Figure | " + " | ".join(report.corner for report in reports) + " |",

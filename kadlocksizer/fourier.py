@@ -52,7 +52,14 @@ def harmonics(voltages, currents, bias, amplitude, source="transfer curve"):
                          f"swept range {voltages[0]:g} V to {voltages[-1]:g} V")
     phase = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
     drive = np.clip(bias + amplitude * np.cos(phase), voltages[0], voltages[-1])
-    current = np.interp(drive, voltages, currents)
+    result = coefficients(voltages, currents, drive)
+    return Harmonics(amplitude=amplitude, i0=result.i0, i1=result.i1, i3=result.i3)
+
+
+def coefficients(voltages, currents, drive):
+    """I0, I1 and I3 of the current over one period of drive samples, which start at its fundamental's peak."""
+    phase = 2 * math.pi * np.arange(drive.size) / drive.size
+    current = np.interp(np.clip(drive, voltages[0], voltages[-1]), voltages, currents)
 
     # Rounding noise of the sum is set to zero so that a flat curve has no fundamental.
     floor = 1e-12 * float(np.max(np.abs(current)))
@@ -62,11 +69,28 @@ def harmonics(voltages, currents, bias, amplitude, source="transfer curve"):
         return 0.0 if abs(value) <= floor else value
 
     return Harmonics(
-        amplitude=amplitude,
+        amplitude=float(2 * np.mean(drive * np.cos(phase))),
         i0=coefficient(current),
         i1=coefficient(2 * current * np.cos(phase)),
         i3=coefficient(2 * current * np.cos(3 * phase)),
     )
+
+
+def harmonics_of_shape(voltages, currents, shape, source="transfer curve"):
+    """Cosine coefficients of i(v(t)) for one period of a drive waveform v, sampled uniformly from the peak
+    of its fundamental, so that a pure cosine gives the same figures as harmonics()."""
+    voltages, currents = check_curve(voltages, currents, source)
+    shape = np.asarray(shape, dtype=float)
+    if shape.ndim != 1 or shape.size < 16 or not np.all(np.isfinite(shape)):
+        raise CurveError(f"{source}: the drive waveform needs at least 16 finite samples of one period")
+    reach = 1e-9 * max(1.0, float(np.max(np.abs(shape))))
+    if shape.min() < voltages[0] - reach or shape.max() > voltages[-1] + reach:
+        raise CurveError(f"{source}: the drive from {shape.min():g} V to {shape.max():g} V leaves the swept range "
+                         f"{voltages[0]:g} V to {voltages[-1]:g} V")
+    result = coefficients(voltages, currents, shape)
+    if result.amplitude <= 0:
+        raise CurveError(f"{source}: the drive waveform does not start at the peak of its fundamental")
+    return result
 
 
 def read_curve(path):

@@ -17,10 +17,10 @@ RUN_STEP = 5e-12
 # current delivered to the node, as measure.STAGE1_DRIVERS does for the ring's own devices.
 HARMONIC_DEVICES = {
     side: {
-        f"@m.xclipper_{side}.xmirror_p.msky130_fd_pr__pfet_01v8[id]": 1,
-        f"@m.xclipper_{side}.xmirror_n.msky130_fd_pr__nfet_01v8[id]": -1,
-        f"@m.xcanceller_{side}.xcancel_p.msky130_fd_pr__pfet_01v8[id]": 1,
-        f"@m.xcanceller_{side}.xcancel_n.msky130_fd_pr__nfet_01v8[id]": -1,
+        f"@m.xclipper_{side}.xmmp.msky130_fd_pr__pfet_01v8[id]": 1,
+        f"@m.xclipper_{side}.xmmn.msky130_fd_pr__nfet_01v8[id]": -1,
+        f"@m.xclipper_{side}.xmxp.msky130_fd_pr__pfet_01v8[id]": 1,
+        f"@m.xclipper_{side}.xmxn.msky130_fd_pr__nfet_01v8[id]": -1,
     }
     for side in ("a", "b")
 }
@@ -85,15 +85,16 @@ def amplitude_steps(amplitudes, boundaries):
     return " ".join(points)
 
 
-def locked_deck(corner, kit, netlist, clipper, core_current, f0, amplitudes, stage3_load):
+def locked_deck(corner, kit, netlist, front, core_current, f0, amplitudes, stage3_load):
     segments = [proof.Segment(SETTLE_PERIODS + SPUR_PERIODS, 0.0, 0.0, judged=True) for _ in amplitudes]
     plan = proof.schedule(f0, segments)
     ends = np.cumsum([segment.periods for segment in segments])
     saves = ["v(stage3_a)", "v(stage3_b)"] + [device for side in HARMONIC_DEVICES.values() for device in side]
     deck = measure.render(
         "injected_ring.sp.j2", corner=corner, header=corners_module.header(corner, kit),
-        netlist=Path(netlist).resolve(), clipper=clipper, core_current=f"{core_current:.6g}",
-        amplitude=amplitude_steps(amplitudes, plan.samples[ends[:-1]]), phase=plan.phase,
+        netlist=Path(netlist).resolve(), **front.values(), core_current=f"{core_current:.6g}",
+        amplitude=amplitude_steps([front.drive_amplitude(value) for value in amplitudes], plan.samples[ends[:-1]]),
+        phase=plan.phase,
         stage3_load=f"{stage3_load:.6g}", saves=saves, step=f"{RUN_STEP:g}",
         stop=f"{plan.stop + proof.TAIL_RING_PERIODS / f0:.9e}")
     return deck, plan
@@ -128,8 +129,8 @@ def analyse_locked(result, plan, f0, amplitudes):
     return figures
 
 
-def locked(corner, kit, netlist, clipper, core_current, f0, amplitudes, stage3_load, folder):
+def locked(corner, kit, netlist, front, core_current, f0, amplitudes, stage3_load, folder):
     """The ring locked at f0 through the harmonic generator, one segment for each drive amplitude."""
-    deck, plan = locked_deck(corner, kit, netlist, clipper, core_current, f0, amplitudes, stage3_load)
+    deck, plan = locked_deck(corner, kit, netlist, front, core_current, f0, amplitudes, stage3_load)
     result = runner.run(runner.Job("locked", Path(folder), deck))
     return analyse_locked(result, plan, f0, amplitudes)

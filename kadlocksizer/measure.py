@@ -69,6 +69,37 @@ def render(template, **values):
     return TEMPLATES.get_template(template).render(**values)
 
 
+@dataclass(frozen=True)
+class FrontEnd:
+    """The harmonic generator's schematic netlist and what drives it: the reference buffer's schematic
+    netlist, or without one ideal sines of gain times the reference about fixed biases."""
+
+    clipper_netlist: Path
+    buffer_netlist: Path = None
+    reference_dc: float = 0.9
+    source_resistance: float = 50.0
+    gain: float = 1.0
+    bias: dict = None
+    stand_in_resistance: float = 0.0
+
+    def netlists(self):
+        names = ["clipper_netlist"] + (["buffer_netlist"] if self.buffer_netlist else [])
+        for name in names:
+            if not Path(getattr(self, name)).is_file():
+                raise MeasureError(f"the schematic netlist {getattr(self, name)} is missing; run make schematics")
+
+    def values(self):
+        self.netlists()
+        return {"clipper_netlist": Path(self.clipper_netlist).resolve(),
+                "buffer_netlist": Path(self.buffer_netlist).resolve() if self.buffer_netlist else None,
+                "reference_dc": f"{self.reference_dc:g}", "source_resistance": f"{self.source_resistance:g}",
+                "bias": self.bias or {}, "stand_in_resistance": f"{self.stand_in_resistance:g}"}
+
+    def drive_amplitude(self, reference):
+        """The amplitude of the deck's sine: the reference's with the buffer, the drive's without it."""
+        return reference if self.buffer_netlist else self.gain * reference
+
+
 # FREE-RUNNING RING
 def rising_crossings(time, signal):
     below = signal[:-1] < 0
@@ -119,31 +150,31 @@ def period_shape(time, signal, start, stop, periods):
     return tuple(float(value) for value in values.reshape(periods, SHAPE_POINTS).mean(axis=0))
 
 
-def free_deck(corner, kit, netlist, clipper, core_current, stage3_load, inject_dc=0.0):
-    return render("ring_free.sp.j2", corner=corner, header=corners_module.header(corner, kit), clipper=clipper,
+def free_deck(corner, kit, netlist, front, core_current, stage3_load, inject_dc=0.0):
+    return render("ring_free.sp.j2", corner=corner, header=corners_module.header(corner, kit), **front.values(),
                   netlist=Path(netlist).resolve(), core_current=f"{core_current:.6g}",
                   inject_dc=f"{inject_dc:.6g}", stage3_load=f"{stage3_load:.6g}",
                   drivers=list(STAGE1_DRIVERS), step=f"{FREE_STEP:g}", stop=f"{FREE_STOP:g}")
 
 
-def free_running(corner, kit, netlist, clipper, core_current, stage3_load, folder, inject_dc=0.0):
-    deck = free_deck(corner, kit, netlist, clipper, core_current, stage3_load, inject_dc)
+def free_running(corner, kit, netlist, front, core_current, stage3_load, folder, inject_dc=0.0):
+    deck = free_deck(corner, kit, netlist, front, core_current, stage3_load, inject_dc)
     result = runner.run(runner.Job("ring_free", Path(folder), deck))
     return analyse_free(result, core_current)
 
 
-def centre_shift(corner, kit, netlist, clipper, free, current, stage3_load, folder):
+def centre_shift(corner, kit, netlist, front, free, current, stage3_load, folder):
     """Fractional shift of the free-running frequency with a DC current into both stage-1 nodes."""
-    shifted = free_running(corner, kit, netlist, clipper, free.core_current, stage3_load, folder, current)
+    shifted = free_running(corner, kit, netlist, front, free.core_current, stage3_load, folder, current)
     return shifted.f0 / free.f0 - 1
 
 
-def current_for(frequency, corner, kit, netlist, clipper, first_current, stage3_load, tolerance, probes, folder):
+def current_for(frequency, corner, kit, netlist, front, first_current, stage3_load, tolerance, probes, folder):
     """Secant search of the core current that gives the frequency, within a count of probes."""
     history = []
     current = first_current
     for probe in range(1, probes + 1):
-        measured = free_running(corner, kit, netlist, clipper, current, stage3_load, Path(folder) / f"probe{probe}")
+        measured = free_running(corner, kit, netlist, front, current, stage3_load, Path(folder) / f"probe{probe}")
         history.append(measured)
         if abs(measured.f0 / frequency - 1) <= tolerance:
             return measured, history
@@ -250,13 +281,13 @@ def opened_ring(netlist_text):
     return "\n".join(lines)
 
 
-def loop_deck(corner, kit, netlist, clipper, free, frequency, stage3_load):
+def loop_deck(corner, kit, netlist, front, free, frequency, stage3_load):
     periods = LOOP_SETTLE_PERIODS + LOOP_MEASURED_PERIODS
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise MeasureError(f"{netlist}: cannot read the ring's netlist ({error.strerror})") from error
-    return render("ring_loop.sp.j2", corner=corner, header=corners_module.header(corner, kit), clipper=clipper,
+    return render("ring_loop.sp.j2", corner=corner, header=corners_module.header(corner, kit), **front.values(),
                   opened=opened_ring(text), frequency=f"{frequency:.6g}", core_current=f"{free.core_current:.6g}",
                   core_voltage=f"{free.core_voltage:.6g}", stage3_load=f"{stage3_load:.6g}",
                   drive_a=replay(free.stage3_a, frequency, periods), drive_b=replay(free.stage3_b, frequency, periods),
@@ -270,10 +301,10 @@ def analyse_loop_run(result, frequency):
     return driven_response(time, driven, returned, frequency, LOOP_MEASURED_PERIODS)
 
 
-def loop(corner, kit, netlist, clipper, free, stage3_load, folder, workers=1):
+def loop(corner, kit, netlist, front, free, stage3_load, folder, workers=1):
     frequencies = [free.f0 * (1 + offset) for offset in LOOP_OFFSETS]
     jobs = [runner.Job(f"ring_loop_{index}", Path(folder) / f"drive{index}",
-                       loop_deck(corner, kit, netlist, clipper, free, frequency, stage3_load))
+                       loop_deck(corner, kit, netlist, front, free, frequency, stage3_load))
             for index, frequency in enumerate(frequencies)]
     results = runner.run_all(jobs, workers)
     response = [analyse_loop_run(results[job.name], frequency) for job, frequency in zip(jobs, frequencies)]
@@ -290,26 +321,26 @@ def mean_over_periods(result, vector, frequency, periods):
 
 
 # HARMONIC GENERATOR
-def clipper_deck(corner, kit, clipper, node_voltage, sweep, step):
+def clipper_deck(corner, kit, front, node_voltage, means, sweep, step):
     return render("clipper_dc.sp.j2", corner=corner, header=corners_module.header(corner, kit),
-                  clipper=clipper, node_voltage=f"{node_voltage:.6g}", sweep=sweep, step=step)
+                  **front.values(), node_voltage=f"{node_voltage:.6g}",
+                  means={key: value if isinstance(value, str) else f"{value:.6g}" for key, value in means.items()},
+                  sweep=sweep, step=step)
 
 
 @dataclass(frozen=True)
 class Transfer:
-    """Current into a held stage-1 node against the drive, of the clipper and canceller together (net)
-    and of the clipper alone (bare)."""
+    """Current into a held stage-1 node against the drive, of the clipper with its canceller (net) and with
+    its canceller switched off (bare)."""
 
     drive: np.ndarray
     net: np.ndarray
     bare: np.ndarray
 
-    def rest(self, which="net"):
-        return float(np.interp(0.0, self.drive, getattr(self, which)))
 
-
-def clipper_curve(corner, kit, clipper, node_voltage, folder, sweep=0.9, step=0.002):
-    deck = clipper_deck(corner, kit, clipper, node_voltage, sweep, step)
+def clipper_curve(corner, kit, front, node_voltage, means, folder, sweep=0.9, step=0.002):
+    """The transfer with each input of the clipper at its mean in the buffer's run."""
+    deck = clipper_deck(corner, kit, front, node_voltage, means, sweep, step)
     result = runner.run(runner.Job("clipper_dc", Path(folder), deck))
     return Transfer(drive=np.asarray(result.vector("v(v-sweep)"), dtype=float),
                     net=np.asarray(result.vector("i(vnode)"), dtype=float),

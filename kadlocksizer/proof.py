@@ -172,9 +172,9 @@ class Stopped(ProofError):
 class Injected:
     """The ring under one kind of injection, run over a schedule of reference segments."""
 
-    def __init__(self, corner, kit, netlist, clipper, prediction, stage3_load, folder, template="injected_ring.sp.j2",
+    def __init__(self, corner, kit, netlist, front, prediction, stage3_load, folder, template="injected_ring.sp.j2",
                  stop=None, **values):
-        self.corner, self.kit, self.netlist, self.clipper = corner, kit, netlist, clipper
+        self.corner, self.kit, self.netlist, self.front = corner, kit, netlist, front
         self.prediction, self.stage3_load, self.template, self.values = prediction, stage3_load, template, values
         self.folder = Path(folder)
         self.stop = stop
@@ -187,7 +187,7 @@ class Injected:
         plan = schedule(self.prediction.f0, segments)
         deck = measure.render(
             self.template, corner=self.corner, header=corners_module.header(self.corner, self.kit),
-            netlist=Path(self.netlist).resolve(), clipper=self.clipper,
+            netlist=Path(self.netlist).resolve(), **self.front.values(),
             core_current=f"{self.prediction.core_current:.6g}", phase=plan.phase,
             stage3_load=f"{self.stage3_load:.6g}", step=f"{RUN_STEP:g}",
             stop=f"{plan.stop + TAIL_RING_PERIODS / self.prediction.f0:.9e}", **self.values)
@@ -318,7 +318,7 @@ def predictions(reports):
     return result
 
 
-def prove(targets, sizes, netlist, reports, folder, workers, say, keep_going=False):
+def prove(targets, front, netlist, reports, folder, workers, say, keep_going=False):
     """Both edges at each corner. Unless keep_going, the first miss stops every sweep that has not
     finished, and the runs in flight end before it returns."""
     table = corners_module.load(targets["tool.corners_file"])
@@ -328,9 +328,9 @@ def prove(targets, sizes, netlist, reports, folder, workers, say, keep_going=Fal
     for report, prediction in zip(reports, predictions(reports)):
         expected[report.corner] = prediction
         for side in ("below", "above"):
-            injected = Injected(table[report.corner], targets["tool.kit"], netlist, sizes["clipper"], prediction,
+            injected = Injected(table[report.corner], targets["tool.kit"], netlist, front, prediction,
                                 targets["ring.stage3_load"], Path(folder) / report.corner / side, stop=stop,
-                                amplitude=f"0 {report.amplitude:.6g}", saves=[])
+                                amplitude=f"0 {front.drive_amplitude(report.reference):.6g}", saves=[])
             jobs.append((report.corner, side, injected))
 
     def work(job):

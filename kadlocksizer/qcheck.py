@@ -92,14 +92,14 @@ def drift_shift(samples, errors, skipped=CENTRE_SKIPPED_PERIODS):
     return slope / (3 * 360.0)
 
 
-def measured_shift(corner, kit, netlist, clipper, free, current, stage3_load, folder):
+def measured_shift(corner, kit, netlist, front, free, current, stage3_load, folder):
     """Second simulation: the ring with a DC current into both stage-1 nodes and no AC injection, its phase
     sampled once per period of a reference at f0 / 3."""
     prediction = proof.Prediction(corner.name, free.core_current, free.f0, 0.0, 0.0)
     plan = proof.schedule(free.f0, [proof.Segment(CENTRE_RECORD_PERIODS, 0.0, 0.0)])
     deck = measure.render(
         "injected_ideal.sp.j2", corner=corner, header=corners_module.header(corner, kit),
-        netlist=Path(netlist).resolve(), clipper=clipper, core_current=f"{prediction.core_current:.6g}",
+        netlist=Path(netlist).resolve(), **front.values(), core_current=f"{prediction.core_current:.6g}",
         phase=plan.phase, stage3_load=f"{stage3_load:.6g}", step=f"{proof.RUN_STEP:g}",
         stop=f"{plan.stop + proof.TAIL_RING_PERIODS / free.f0:.9e}", amplitude="0", inject_dc=f"{current:.6g}")
     result = measure.runner.run(measure.runner.Job("centre", Path(folder), deck))
@@ -110,7 +110,7 @@ def measured_shift(corner, kit, netlist, clipper, free, current, stage3_load, fo
 
 
 # CHECK
-def check(targets, sizes, netlist, folder, say):
+def check(targets, front, netlist, folder, say):
     corner_name = targets["check.corner"]
     table = corners_module.load(targets["tool.corners_file"])
     if corner_name not in table:
@@ -118,13 +118,13 @@ def check(targets, sizes, netlist, folder, say):
     if not Path(netlist).is_file():
         raise CheckError(f"the ring's schematic netlist {netlist} is missing; run make schematics")
     corner = table[corner_name]
-    kit, load, clipper = targets["tool.kit"], targets["ring.stage3_load"], sizes["clipper"]
+    kit, load = targets["tool.kit"], targets["ring.stage3_load"]
     folder = Path(folder)
 
-    free, _ = measure.current_for(targets["ring.frequency"], corner, kit, netlist, clipper, targets["ring.first_current"],
+    free, _ = measure.current_for(targets["ring.frequency"], corner, kit, netlist, front, targets["ring.first_current"],
                                   load, targets["ring.tolerance"], targets["ring.probes"], folder / "free")
     say(f"{corner.name}: {free.core_current * 1e6:.1f} uA gives {free.f0 / 1e9:.4f} GHz, I_osc {free.i_osc * 1e6:.2f} uA")
-    loop = measure.loop(corner, kit, netlist, clipper, free, load, folder / "loop", targets["tool.workers"])
+    loop = measure.loop(corner, kit, netlist, front, free, load, folder / "loop", targets["tool.workers"])
     say(f"{corner.name}: opened-loop Q {loop.q:.3f}")
 
     injection = targets["check.injection"]
@@ -132,7 +132,7 @@ def check(targets, sizes, netlist, folder, say):
     prediction = proof.Prediction(corner.name, free.core_current, free.f0, 0.0, width)
 
     def edge(side):
-        injected = proof.Injected(corner, kit, netlist, clipper, prediction, load, folder / "inject" / side,
+        injected = proof.Injected(corner, kit, netlist, front, prediction, load, folder / "inject" / side,
                                   template="injected_ideal.sp.j2", amplitude=f"{injection:.6g}", inject_dc="0")
         found = proof.find_edge(injected, side)
         return found, injected.core
@@ -142,8 +142,8 @@ def check(targets, sizes, netlist, folder, say):
     core = {"f0": core_below.get(0.0), "below": core_below.get(round(below.low, 9)) if below.finished else None,
             "above": core_above.get(round(above.low, 9)) if above.finished else None}
     current = targets["check.dc_current"]
-    predicted = measure.centre_shift(corner, kit, netlist, clipper, free, current, load, folder / "centre_tool")
-    measured = measured_shift(corner, kit, netlist, clipper, free, current, load, folder / "centre_second")
+    predicted = measure.centre_shift(corner, kit, netlist, front, free, current, load, folder / "centre_tool")
+    measured = measured_shift(corner, kit, netlist, front, free, current, load, folder / "centre_second")
     return Outcome(corner, free, loop, injection, below, above, core, compare_centre(current, predicted, measured))
 
 

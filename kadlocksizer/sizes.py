@@ -3,7 +3,8 @@ import math
 from kadlocksizer.errors import ToolError
 from kadlocksizer.files import read_toml
 
-KITS = {"sky130A": {"nfet_min_width": 0.42, "pfet_min_width": 0.42, "min_length": 0.15}}
+KITS = {"sky130A": {"nfet_min_width": 0.42, "pfet_min_width": 0.42, "min_length": 0.15, "min_side": 1.0,
+                    "min_resistor": 0.5}}
 
 # SIZE KEYS
 RING_KEYS = {
@@ -27,23 +28,41 @@ RING_KEYS = {
 
 CLIPPER_KEYS = {
     "clip.nfet_width": "nfet_width",
-    "clip.nfet_length": "length",
     "clip.pfet_width": "pfet_width",
-    "clip.pfet_length": "length",
+    "clip.length": "length",
     "mirror.nfet_width": "nfet_width",
     "mirror.pfet_width": "pfet_width",
     "cancel.nfet_width": "nfet_width",
     "cancel.pfet_width": "pfet_width",
     "cancel.length": "length",
-    "drive.resistance": "resistance",
-    "drive.nfet_bias": "voltage",
-    "drive.pfet_bias": "voltage",
-    "drive.cancel_nfet_bias": "voltage",
-    "drive.cancel_pfet_bias": "voltage",
 }
 
-KEYS = {"ring": RING_KEYS, "clipper": CLIPPER_KEYS}
-HIGHEST_BIAS = 1.98
+BUFFER_KEYS = {
+    "length": "length",
+    "input.cap_side": "side",
+    "input.feedback_length": "resistor",
+    "gain.nfet_width": "nfet_width",
+    "gain.pfet_width": "pfet_width",
+    "driver.nfet_width": "nfet_width",
+    "driver.pfet_width": "pfet_width",
+    "coupler.nfet_width": "nfet_width",
+    "coupler.pfet_width": "pfet_width",
+    "filter.resistor_length": "resistor",
+    "filter.cap_side": "side",
+    "coupling.cap_side": "side",
+    "coupling.resistor_length": "resistor",
+    "bias.decap_side": "side",
+    "bias.clip_n_top": "resistor",
+    "bias.clip_n_bottom": "resistor",
+    "bias.clip_p_top": "resistor",
+    "bias.clip_p_bottom": "resistor",
+    "bias.cancel_n_top": "resistor",
+    "bias.cancel_n_bottom": "resistor",
+    "bias.cancel_p_top": "resistor",
+    "bias.cancel_p_bottom": "resistor",
+}
+
+KEYS = {"ring": RING_KEYS, "clipper": CLIPPER_KEYS, "buffer": BUFFER_KEYS}
 
 
 class SizeError(ToolError):
@@ -72,16 +91,12 @@ def _check(value, key, kind, rules, where):
         if int(value) != value or value < 1:
             raise SizeError(f"{where}: key '{key}' must be a whole number of at least 1, not {value}")
         return int(value)
-    if kind == "resistance":
-        if value <= 0:
-            raise SizeError(f"{where}: key '{key}' must be a positive resistance in ohms, not {value}")
-        return float(value)
-    if kind == "voltage":
-        if not 0 <= value <= HIGHEST_BIAS:
-            raise SizeError(f"{where}: key '{key}' is {value} V, outside 0 V to {HIGHEST_BIAS} V")
-        return float(value)
     if kind == "length":
         least = rules["min_length"]
+    elif kind == "side":
+        least = rules["min_side"]
+    elif kind == "resistor":
+        least = rules["min_resistor"]
     else:
         least = rules[kind.replace("width", "min_width")]
     if value < least:

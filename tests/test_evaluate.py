@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from kadlocksizer import corners, evaluate, sizes
+from kadlocksizer import corners, evaluate, measure
 from kadlocksizer.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,8 +17,8 @@ def test_committed_targets_load():
 
 
 def test_missing_target_is_named(edited):
-    path = edited(TARGETS, r"^buffer_gain = .*\n", "")
-    with pytest.raises(evaluate.TargetError, match="drive.buffer_gain"):
+    path = edited(TARGETS, r"^reference_dc = .*\n", "")
+    with pytest.raises(evaluate.TargetError, match="drive.reference_dc"):
         evaluate.load_targets(path)
 
 
@@ -50,12 +50,24 @@ def test_unknown_process_fails(edited):
         corners.load(path)
 
 
+def front_end(targets, folder):
+    return evaluate.front_end(targets, folder / "clipper.spice", folder / "ref_buffer.spice")
+
+
 def test_missing_netlist_fails(tmp_path):
     targets = evaluate.load_targets(TARGETS)
     targets["tool.corners_file"] = str(LIMITS)
     with pytest.raises(evaluate.TargetError, match="netlist .* is missing"):
-        evaluate.evaluate(targets, sizes.load(ROOT / "design" / "tripler.toml"), tmp_path / "ring.spice", tmp_path,
-                          print)
+        evaluate.evaluate(targets, front_end(targets, tmp_path), tmp_path / "ring.spice", tmp_path, print)
+
+
+def test_missing_buffer_netlist_fails(tmp_path):
+    targets = evaluate.load_targets(TARGETS)
+    targets["tool.corners_file"] = str(LIMITS)
+    (tmp_path / "ring.spice").write_text(".subckt ring a\n.ends\n")
+    (tmp_path / "clipper.spice").write_text(".subckt clipper a\n.ends\n")
+    with pytest.raises(measure.MeasureError, match="ref_buffer.spice is missing"):
+        evaluate.evaluate(targets, front_end(targets, tmp_path), tmp_path / "ring.spice", tmp_path, print)
 
 
 def test_unknown_corner_fails(tmp_path):
@@ -63,8 +75,7 @@ def test_unknown_corner_fails(tmp_path):
     targets["tool.corners_file"] = str(LIMITS)
     targets["tool.corners"] = ["tt", "sf_1v80_27c"]
     with pytest.raises(evaluate.TargetError, match="no corner sf_1v80_27c"):
-        evaluate.evaluate(targets, sizes.load(ROOT / "design" / "tripler.toml"), tmp_path / "ring.spice", tmp_path,
-                          print)
+        evaluate.evaluate(targets, front_end(targets, tmp_path), tmp_path / "ring.spice", tmp_path, print)
 
 
 def test_command_with_nokit_fails_with_a_message(edited, tmp_path, capsys):

@@ -88,10 +88,11 @@ def test_garbled_injection_run_fails_with_a_message(monkeypatch, tmp_path, capsy
     monkeypatch.setattr(measure, "current_for", lambda *args: (free, [free]))
     monkeypatch.setattr(measure, "loop", lambda *args: measure.Loop(1.2e9, LOOP_Q, 1.0))
     monkeypatch.setattr(runner, "run", lambda job: runner.Result(job.name, job.folder, "garbled", {}))
-    netlist = tmp_path / "ring.spice"
-    netlist.write_text(".subckt ring a\n.ends\n")
-    status = main(["q-check", "--netlist", str(netlist), "--work", str(tmp_path / "work"),
-                   "--out", str(tmp_path / "runs")])
+    for name in ("ring", "clipper", "ref_buffer"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} a\n.ends\n")
+    status = main(["q-check", "--netlist", str(tmp_path / "ring.spice"), "--clipper-netlist",
+                   str(tmp_path / "clipper.spice"), "--buffer-netlist", str(tmp_path / "ref_buffer.spice"),
+                   "--work", str(tmp_path / "work"), "--out", str(tmp_path / "runs")])
     assert status != 0
     assert "wrote no vector 'time'" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()

@@ -1,15 +1,26 @@
 * HARMONIC GENERATOR
-* The buffer's two outputs are in antiphase, each biased for its clipping device. Each canceller takes
-* the opposite side's drive about its own bias.
-Bsource_na source_na 0 v = {{ clipper["drive.nfet_bias"] }} + v(signal)
-Bsource_pa source_pa 0 v = {vdd} - {{ clipper["drive.pfet_bias"] }} + v(signal)
-Bsource_nb source_nb 0 v = {{ clipper["drive.nfet_bias"] }} - v(signal)
-Bsource_pb source_pb 0 v = {vdd} - {{ clipper["drive.pfet_bias"] }} - v(signal)
-Bcancel_na cancel_na 0 v = {{ clipper["drive.cancel_nfet_bias"] }} - v(signal)
-Bcancel_pa cancel_pa 0 v = {vdd} - {{ clipper["drive.cancel_pfet_bias"] }} - v(signal)
-Bcancel_nb cancel_nb 0 v = {{ clipper["drive.cancel_nfet_bias"] }} + v(signal)
-Bcancel_pb cancel_pb 0 v = {vdd} - {{ clipper["drive.cancel_pfet_bias"] }} + v(signal)
-Xclipper_a vdd vss source_na source_pa stage1_a clipper
-Xclipper_b vdd vss source_nb source_pb stage1_b clipper
-Xcanceller_a vdd vss cancel_na cancel_pa stage1_a canceller
-Xcanceller_b vdd vss cancel_nb cancel_pb stage1_b canceller
+{% if buffer_netlist %}
+* The reference, a sine about its DC level from its source resistance, drives the reference buffer,
+* which drives both clippers.
+Breference reference 0 v = {{ reference_dc }} + v(amplitude) * sin(v(phase))
+Rreference reference ref {{ source_resistance }}
+Xbuffer vdd vss ref drive_na drive_pa cancel_na cancel_pa drive_nb drive_pb cancel_nb cancel_pb ref_buffer
+{% else %}
+* Ideal sines about the biases stand in for the reference buffer, reaching the clipping devices through
+* the stand-in's series resistance. Each canceller takes the opposite side's drive.
+Bsignal signal 0 v = v(amplitude) * sin(v(phase))
+Bsource_na source_na 0 v = {{ bias.drive_n }} + v(signal)
+Bsource_pa source_pa 0 v = {{ bias.drive_p }} + v(signal)
+Bsource_nb source_nb 0 v = {{ bias.drive_n }} - v(signal)
+Bsource_pb source_pb 0 v = {{ bias.drive_p }} - v(signal)
+Rsource_na source_na drive_na {{ stand_in_resistance }}
+Rsource_pa source_pa drive_pa {{ stand_in_resistance }}
+Rsource_nb source_nb drive_nb {{ stand_in_resistance }}
+Rsource_pb source_pb drive_pb {{ stand_in_resistance }}
+Bcancel_na cancel_na 0 v = {{ bias.cancel_n }} - v(signal)
+Bcancel_pa cancel_pa 0 v = {{ bias.cancel_p }} - v(signal)
+Bcancel_nb cancel_nb 0 v = {{ bias.cancel_n }} + v(signal)
+Bcancel_pb cancel_pb 0 v = {{ bias.cancel_p }} + v(signal)
+{% endif %}
+Xclipper_a vdd vss drive_na drive_pa cancel_na cancel_pa stage1_a clipper
+Xclipper_b vdd vss drive_nb drive_pb cancel_nb cancel_pb stage1_b clipper

@@ -1,6 +1,6 @@
 ring injected by ideal currents at the ring frequency, stepped reference, {{ corner.name }}
 {{ header }}
-{% include "clipper.sp.j2" %}
+{% include "front_end.sp.j2" %}
 .include {{ netlist }}
 
 * SUPPLIES, ENABLE AND CORE CURRENT

@@ -1,6 +1,6 @@
 ring injected through the harmonic generator, stepped reference, {{ corner.name }}
 {{ header }}
-{% include "clipper.sp.j2" %}
+{% include "front_end.sp.j2" %}
 .include {{ netlist }}
 
 * SUPPLIES, ENABLE AND CORE CURRENT
@@ -13,7 +13,6 @@ Icore vdd core pwl(0 0 1n 0 1.05n {{ core_current }})
 * A piecewise-linear phase into a sine, so that every frequency step is phase-continuous.
 Vphase phase 0 pwl({{ phase }})
 Vamplitude amplitude 0 pwl({{ amplitude }})
-Bsignal signal 0 v = v(amplitude) * sin(v(phase))
 
 {% include "harmonic_driven.sp.j2" %}
 

@@ -1,6 +1,6 @@
 ring free-running at {{ corner.name }}, core current {{ core_current }} A
 {{ header }}
-{% include "clipper.sp.j2" %}
+{% include "front_end.sp.j2" %}
 .include {{ netlist }}
 
 * SUPPLIES AND ENABLE

@@ -1,6 +1,6 @@
 ring loop opened at stage 1 and driven at {{ frequency }} Hz, {{ corner.name }}
 {{ header }}
-{% include "clipper.sp.j2" %}
+{% include "front_end.sp.j2" %}
 
 * OPENED RING
 * The ring's own netlist with the stage-1 gates cut from stage 3. Each stage-3 node drives a copy of

@@ -31,13 +31,11 @@ pfet_width = 2.0
 nfet_width = 5.0
 nfet_length = 4.0
 
-# The drive stands in for the reference buffer's two outputs, one biased for each clipping device,
-# until the buffer is drawn.
+# HARMONIC GENERATOR
 [clipper.clip]
 nfet_width = 1.0
-nfet_length = 0.15
 pfet_width = 2.0
-pfet_length = 0.15
+length = 0.15
 
 [clipper.mirror]
 nfet_width = 3.0
@@ -50,9 +48,43 @@ nfet_width = 1.21
 pfet_width = 3.248
 length = 1.0
 
-[clipper.drive]
-resistance = 3000.0
-nfet_bias = 0.40
-pfet_bias = 0.40
-cancel_nfet_bias = 0.9
-cancel_pfet_bias = 1.3
+# REFERENCE BUFFER
+# As the design's, with the clipping devices biased at 0.40 V from vss and vdd. The variant's proof uses
+# the stand-in drive of tests/cases/variant_targets.toml.
+[buffer]
+length = 0.15
+
+[buffer.input]
+cap_side = 10.0
+feedback_length = 20.0
+
+[buffer.gain]
+nfet_width = 2.0
+pfet_width = 4.0
+
+[buffer.driver]
+nfet_width = 4.0
+pfet_width = 8.0
+
+[buffer.coupler]
+nfet_width = 0.5
+pfet_width = 1.0
+
+[buffer.filter]
+resistor_length = 2.5
+cap_side = 8.0
+
+[buffer.coupling]
+cap_side = 22.0
+resistor_length = 3.5
+
+[buffer.bias]
+decap_side = 20.0
+clip_n_top = 77.8
+clip_n_bottom = 22.2
+clip_p_top = 22.2
+clip_p_bottom = 77.8
+cancel_n_top = 50.0
+cancel_n_bottom = 50.0
+cancel_p_top = 72.2
+cancel_p_bottom = 27.8

@@ -1,0 +1,150 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from kadlocksizer import corners as corners_module
+from kadlocksizer import locked, measure, proof, runner
+from kadlocksizer.measure import MeasureError
+
+REST_PERIODS = 8
+SETTLE_PERIODS = 24
+WINDOW_PERIODS = 16
+SHAPE_POINTS = 256
+RUN_STEP = 5e-12
+DRIVE_NODES = {"drive_n": "v(drive_na)", "drive_p": "v(drive_pa)", "cancel_n": "v(cancel_na)", "cancel_p": "v(cancel_pa)"}
+# Settling of the drive after the reference starts: within these of its final amplitude and phase
+SETTLED_AMPLITUDE = 0.02
+SETTLED_PHASE_DEGREES = 0.5
+
+
+@dataclass(frozen=True)
+class Drive:
+    """What the reference buffer delivers to one side's clipper at one reference amplitude."""
+
+    reference: float
+    amplitude: float
+    shape: tuple
+    means: dict
+    held: tuple
+    supply: float
+
+
+@dataclass(frozen=True)
+class BufferRun:
+    rest: dict
+    rest_current: float
+    rest_supply: float
+    drives: list
+    settle_ns: float
+
+
+def period_coefficient(time, signal, frequency, start, order=1, points=SHAPE_POINTS):
+    uniform = start + np.arange(points) / (frequency * points)
+    values = np.interp(uniform, time, signal)
+    return 2 * np.mean(values * np.exp(-2j * math.pi * order * frequency * (uniform - start)))
+
+
+def settling(time, signal, frequency, start, stop):
+    """Time from start until the fundamental, taken over each period, stays within SETTLED_AMPLITUDE of its
+    final amplitude and SETTLED_PHASE_DEGREES of its final phase."""
+    periods = int(round((stop - start) * frequency))
+    if periods < 2:
+        raise MeasureError("the driven record is shorter than two reference periods")
+    values = [period_coefficient(time, signal, frequency, start + index / frequency) for index in range(periods)]
+    final = values[-1]
+    if abs(final) == 0:
+        raise MeasureError("the drive has no fundamental at the end of the record")
+    settled = 0
+    for index, value in enumerate(values):
+        amplitude = abs(abs(value) / abs(final) - 1)
+        phase = abs(math.degrees(np.angle(value / final)))
+        if amplitude > SETTLED_AMPLITUDE or phase > SETTLED_PHASE_DEGREES:
+            settled = index + 1
+    return settled / frequency
+
+
+def shape_of(time, signal, frequency, start, periods):
+    """One period of the waveform less its mean, averaged over the periods and started where its fundamental
+    peaks, so that the fundamental is a cosine."""
+    points = np.arange(periods * SHAPE_POINTS) / (frequency * SHAPE_POINTS)
+    values = np.interp(start + points, time, signal).reshape(periods, SHAPE_POINTS).mean(axis=0)
+    values = values - values.mean()
+    spectrum = np.fft.rfft(values)
+    turn = -np.angle(spectrum[1]) / (2 * math.pi)
+    index = (np.arange(SHAPE_POINTS) + turn * SHAPE_POINTS) % SHAPE_POINTS
+    return tuple(float(value) for value in np.interp(index, np.arange(SHAPE_POINTS + 1),
+                                                     np.append(values, values[0])))
+
+
+def buffer_deck(corner, kit, front, node_voltage, reference_frequency, references):
+    segments = [proof.Segment(REST_PERIODS, 0.0, 0.0)]
+    segments += [proof.Segment(SETTLE_PERIODS + WINDOW_PERIODS, 0.0, 0.0, judged=True) for _ in references]
+    plan = proof.schedule(3 * reference_frequency, segments)
+    ends = np.cumsum([segment.periods for segment in segments])
+    amplitudes = (0.0,) + tuple(references)
+    deck = measure.render(
+        "buffer_run.sp.j2", corner=corner, header=corners_module.header(corner, kit), **front.values(),
+        node_voltage=f"{node_voltage:.6g}", phase=plan.phase,
+        amplitude=locked.amplitude_steps(amplitudes, plan.samples[ends[:-1]]), step=f"{RUN_STEP:g}",
+        stop=f"{plan.stop + 1 / (3 * reference_frequency):.9e}")
+    return deck, plan, ends
+
+
+def analyse_buffer(result, plan, ends, reference_frequency, references):
+    time = result.vector("time")
+    proof.check_reference(time, result.vector("v(phase)"), plan.samples)
+    supply = -result.vector("i(vvdd)")
+    current = result.vector("i(vnode_a)")
+
+    def mean(vector, start, stop):
+        uniform = np.linspace(start, stop, 4096)
+        return float(np.mean(np.interp(uniform, time, vector)))
+
+    rest_start, rest_stop = plan.samples[ends[0] // 2], plan.samples[ends[0]]
+    rest = {key: mean(result.vector(name), rest_start, rest_stop) for key, name in DRIVE_NODES.items()}
+    drives = []
+    for reference, (first, last) in zip(references, plan.windows):
+        start, stop = plan.samples[first], plan.samples[last]
+        spectrum = locked.coherent_spectrum(time, current, reference_frequency, start)
+        held = (float(spectrum[0].real), float(abs(spectrum[WINDOW_PERIODS])), float(abs(spectrum[3 * WINDOW_PERIODS])))
+        drives.append(Drive(
+            reference=reference,
+            amplitude=float(abs(locked.coherent_spectrum(time, result.vector("v(drive_na)"), reference_frequency,
+                                                         start)[WINDOW_PERIODS])),
+            shape=shape_of(time, result.vector("v(drive_na)"), reference_frequency, start, WINDOW_PERIODS),
+            means={key: mean(result.vector(name), start, stop) for key, name in DRIVE_NODES.items()},
+            held=held,
+            supply=mean(supply, start, stop),
+        ))
+    settle = settling(time, result.vector("v(drive_na)"), reference_frequency, plan.samples[ends[0]],
+                      plan.samples[ends[1]])
+    return BufferRun(rest=rest, rest_current=mean(current, rest_start, rest_stop),
+                     rest_supply=mean(supply, rest_start, rest_stop), drives=drives, settle_ns=settle * 1e9)
+
+
+def stand_in(front, references):
+    """The ideal sines that stand in for the buffer, as if from a buffer run."""
+    phase = 2 * math.pi * np.arange(SHAPE_POINTS) / SHAPE_POINTS
+    drives = [Drive(reference=value, amplitude=front.drive_amplitude(value),
+                    shape=tuple(float(item) for item in front.drive_amplitude(value) * np.cos(phase)),
+                    means=dict(front.bias), held=None, supply=None)
+              for value in references]
+    return BufferRun(rest=dict(front.bias), rest_current=None, rest_supply=None, drives=drives, settle_ns=None)
+
+
+def drives_for(corner, kit, front, node_voltage, reference_frequency, references, folder):
+    if front.buffer_netlist:
+        return buffer_run(corner, kit, front, node_voltage, reference_frequency, references, folder)
+    return stand_in(front, references)
+
+
+def buffer_run(corner, kit, front, node_voltage, reference_frequency, references, folder):
+    """The reference buffer and both clippers into stage-1 nodes held at node_voltage, at rest and then at
+    each reference amplitude in turn."""
+    if not references:
+        raise MeasureError("the buffer run needs at least one reference amplitude")
+    deck, plan, ends = buffer_deck(corner, kit, front, node_voltage, reference_frequency, references)
+    result = runner.run(runner.Job("buffer", Path(folder), deck))
+    return analyse_buffer(result, plan, ends, reference_frequency, references)

@@ -1,0 +1,4 @@
+.include {{ clipper_netlist }}
+{% if buffer_netlist %}
+.include {{ buffer_netlist }}
+{% endif %}

@@ -1,0 +1,121 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kadlocksizer import corners, fourier, frontend, measure, runner
+
+ROOT = Path(__file__).resolve().parents[1]
+XSCHEM = ROOT / "build" / "xschem"
+FREQUENCY = 400e6
+
+
+def test_shape_of_a_shifted_cosine_starts_at_its_peak():
+    time = np.linspace(0, 20 / FREQUENCY, 20001)
+    signal = 0.3 + 0.5 * np.cos(2 * math.pi * FREQUENCY * time - 1.0) + 0.05 * np.cos(6 * math.pi * FREQUENCY * time)
+    shape = np.array(frontend.shape_of(time, signal, FREQUENCY, 2 / FREQUENCY, 16))
+    assert shape[0] == pytest.approx(shape.max(), abs=0.03)
+    assert abs(shape.mean()) < 1e-9
+    assert 2 * np.mean(shape * np.cos(2 * math.pi * np.arange(shape.size) / shape.size)) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_harmonics_of_a_cosine_shape_match_the_sine_drive():
+    voltages = np.linspace(-1, 1, 2001)
+    currents = 1e-3 * voltages**3 + 2e-4 * voltages
+    phase = 2 * math.pi * np.arange(256) / 256
+    shaped = fourier.harmonics_of_shape(voltages, currents, 0.8 * np.cos(phase))
+    plain = fourier.harmonics(voltages, currents, 0.0, 0.8)
+    assert shaped.amplitude == pytest.approx(0.8, rel=1e-6)
+    for name in ("i0", "i1", "i3"):
+        assert getattr(shaped, name) == pytest.approx(getattr(plain, name), rel=1e-4, abs=1e-12)
+
+
+def test_shape_that_does_not_start_at_its_peak_fails():
+    voltages = np.linspace(-1, 1, 201)
+    phase = 2 * math.pi * np.arange(256) / 256
+    with pytest.raises(fourier.CurveError, match="peak"):
+        fourier.harmonics_of_shape(voltages, voltages, -0.5 * np.cos(phase))
+
+
+def test_garbled_shape_fails():
+    voltages = np.linspace(-1, 1, 201)
+    shape = 0.5 * np.cos(2 * math.pi * np.arange(256) / 256)
+    shape[10] = np.nan
+    with pytest.raises(fourier.CurveError, match="finite"):
+        fourier.harmonics_of_shape(voltages, voltages, shape)
+
+
+def settling_record(step_periods, wobble):
+    time = np.linspace(0, 20 / FREQUENCY, 40001)
+    amplitude = 0.5 * (1 + wobble * np.exp(-time * FREQUENCY / step_periods))
+    return time, amplitude * np.sin(2 * math.pi * FREQUENCY * time)
+
+
+def test_settling_of_a_drive_that_starts_settled():
+    time, signal = settling_record(1.0, 0.0)
+    assert frontend.settling(time, signal, FREQUENCY, 0.0, 20 / FREQUENCY) == 0.0
+
+
+def test_settling_of_a_decaying_error():
+    time, signal = settling_record(2.0, 0.2)
+    # 20% decaying by e each 2 periods is within 2% after 2 ln(10), 4.6 periods, so from the fifth
+    assert frontend.settling(time, signal, FREQUENCY, 0.0, 20 / FREQUENCY) * FREQUENCY == pytest.approx(5, abs=1)
+
+
+def test_settling_of_a_record_too_short_fails():
+    time, signal = settling_record(1.0, 0.0)
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        frontend.settling(time, signal, FREQUENCY, 0.0, 1 / FREQUENCY)
+
+
+def test_garbled_buffer_run_fails_with_a_message(tmp_path):
+    result = runner.Result("buffer", tmp_path, "garbled", {"time": np.linspace(0, 1e-7, 100)})
+    deck, plan, ends = frontend.buffer_deck(*buffer_inputs())
+    with pytest.raises(runner.SimulationError, match="wrote no vector 'v\\(phase\\)'"):
+        frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,))
+
+
+def buffer_inputs():
+    tt = corners.load(ROOT / "signoff" / "tripler.limits.toml")["tt"]
+    front = measure.FrontEnd(XSCHEM / "clipper.spice", XSCHEM / "ref_buffer.spice", 0.9, 50.0)
+    return tt, "sky130A", front, 0.53, FREQUENCY, (0.36,)
+
+
+def test_buffer_run_without_a_reference_fails(tmp_path):
+    tt, kit, front, node, frequency, _ = buffer_inputs()
+    with pytest.raises(measure.MeasureError, match="at least one reference"):
+        frontend.buffer_run(tt, kit, front, node, frequency, (), tmp_path)
+
+
+def test_drive_amplitude_against_a_least_squares_fit(tmp_path):
+    """Second computation: a least-squares fit of the fundamental and third harmonic to the simulator's own
+    time points over the last 16 reference periods, with no resampling and no FFT."""
+    deck, plan, ends = frontend.buffer_deck(*buffer_inputs())
+    result = runner.run(runner.Job("buffer", tmp_path, deck))
+    run = frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,))
+    time = result.vector("time")
+    first, last = plan.windows[0]
+    inside = (time >= plan.samples[first]) & (time <= plan.samples[last])
+    angle = 2 * math.pi * FREQUENCY * time[inside]
+    basis = np.column_stack([np.ones(angle.size), np.cos(angle), np.sin(angle), np.cos(3 * angle), np.sin(3 * angle)])
+    fit, *_ = np.linalg.lstsq(basis, result.vector("v(drive_na)")[inside], rcond=None)
+    assert run.drives[0].amplitude == pytest.approx(math.hypot(fit[1], fit[2]), rel=0.01)
+    assert run.drives[0].means["drive_n"] == pytest.approx(fit[0], abs=0.01)
+    assert run.settle_ns is not None and run.rest_supply > 0
+
+
+def test_stand_in_drives_cosines_of_the_gain_about_the_biases():
+    bias = {"drive_n": "0.34", "drive_p": "{vdd - 0.34}", "cancel_n": "0.9", "cancel_p": "{vdd - 1.3}"}
+    front = measure.FrontEnd(XSCHEM / "clipper.spice", None, 0.9, 50.0, 1.5, bias, 2000.0)
+    run = frontend.stand_in(front, (0.36, 0.44))
+    assert [drive.amplitude for drive in run.drives] == pytest.approx([0.54, 0.66])
+    assert run.drives[1].shape[0] == pytest.approx(0.66) and run.drives[1].means == bias
+    assert run.settle_ns is None and run.rest == bias
+
+
+def test_buffer_takes_the_reference_amplitude_and_the_stand_in_its_gain():
+    with_buffer = measure.FrontEnd(XSCHEM / "clipper.spice", XSCHEM / "ref_buffer.spice", 0.9, 50.0, 1.5)
+    without = measure.FrontEnd(XSCHEM / "clipper.spice", None, 0.9, 50.0, 1.5)
+    assert with_buffer.drive_amplitude(0.4) == 0.4
+    assert without.drive_amplitude(0.4) == pytest.approx(0.6)

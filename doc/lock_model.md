@@ -32,7 +32,7 @@ The free-running ring already carries the harmonic generator at rest, with its d
 
 ## Injection through the canceller
 
-The clipper's fundamental is as large as I_osc, and with it the ring is forced rather than pulled: in the first proof it stayed locked 17% below f0 at tt and 30% below at ff_1v98_m40c. The harmonic generator in the tool's decks therefore carries the canceller of the architecture, a complementary transconductor on each stage-1 node whose gates take the opposite side's drive (sizes in design/tripler.toml). Its DC sweep gives the net curve, and the relation uses the net I3. Ideal sources still stand in for the reference buffer's outputs and the canceller's biases until the buffer is drawn.
+The clipper's fundamental is as large as I_osc, and with it the ring is forced rather than pulled: in the first proof it stayed locked 17% below f0 at tt and 30% below at ff_1v98_m40c. The harmonic generator in the tool's decks therefore carries the canceller of the architecture, a complementary transconductor on each stage-1 node whose gates take the opposite side's drive (sizes in design/tripler.toml). Its DC sweep gives the net curve, and the relation uses the net I3. The harmonic generator is the drawn `clipper` cell, and ideal sources still stand in for the reference buffer until its front end is chosen (doc/front_end.md).
 
 Because the mirrors' output moves with the swinging node, a canceller matched at the held node does not cancel the running fundamental. The tool therefore also locks the ring at f0 through the harmonic generator, at the smallest and the largest drive in one run, and takes the net I0, I1 and I3 of the channel currents into each stage-1 node over exactly 16 reference periods, with the 400 MHz spur of the stage-3 difference from a coherent FFT of the same window. A window that the record does not cover fails. The report gives the held and the running sets, and the running fundamental against I_osc.
 
@@ -49,13 +49,13 @@ In these runs the core node is held by a voltage source at the free-running ring
 - In the locked ring, Adler's picture holds. The ring's own devices keep delivering I_osc, and the injected current, added at a phase angle to it, supplies the extra charge that each node needs to switch earlier or later. The ring's devices therefore draw from the core much as they do when free-running, and the core voltage, fed by a fixed current into its decoupling capacitor, stays where it was.
 - In the opened loop there is no injection. The replay forces every stage to switch at the drive frequency, so the ring's own devices must carry the whole of the faster or slower charging from the fixed core current. The core voltage then falls as the drive frequency rises, which slows every stage, and that adds a phase lag that grows with frequency. It is a property of the measurement, not of the locked ring.
 
-Our runs show both at tt. Under 13 uA of ideal injection the locked ring's core sat at 1.1718 V at f0, 1.1685 V at the last locked step below (-4.50%) and 1.1708 V at the last locked step above (+4.37%), against a free-running mean of 1.1690 V (runs/q_check.md). In the opened loop with the core fed by its current, it moved from 1.2008 V at -4% to 1.1427 V at +4%, -7.3 mV for each 1% of drive frequency.
+Our runs show both at tt. Under 13 uA of ideal injection the locked ring's core sat at 1.1842 V at f0, 1.1809 V at the last locked step below (-4.38%) and 1.1830 V at the last locked step above (+4.26%), against a free-running mean of 1.1818 V (runs/q_check.md). In the opened loop with the core fed by its current, it moved from 1.2008 V at -4% to 1.1427 V at +4%, -7.3 mV for each 1% of drive frequency (the run with the fault below, on the template clipper of the previous part).
 
 ### What the earlier definition did
 
 Until this change the core node kept its current source in the opened loop, with an initial condition at the free-running voltage. That gave Q = 4.979 at tt, 3.671 at ss_1v62_125c and 5.000 at ff_1v98_m40c in the tool report of the previous commit. The held core gives 1.258, 1.298 and 1.184 (runs/tool_report.md), so the earlier Q was 2.8 to 4.2 times too high and every predicted band as much too narrow. The tool's first proof missed at five of six edges with those figures, while the harmonic generator's uncancelled fundamental also forced the ring far below f0.
 
-A deliberate test bug, tests/faults/free_core.patch, puts the current source back. In a copy with it applied, `kadlocksizer q-check` gave Q = 4.975 at tt and the core voltages above, and failed. Its predicted band is four times too narrow, so neither edge is reached within the sweep's cap and the check fails as unfinished rather than on the comparison. A Q wrong by a factor of 2 either way is reached within the cap and fails on the comparison.
+A deliberate test bug, tests/faults/free_core.patch, puts the current source back. In a copy with it applied, `kadlocksizer q-check` gave Q = 4.975 at tt with the template clipper, and failed. Its predicted band is four times too narrow, so neither edge is reached within the sweep's cap and the check fails as unfinished rather than on the comparison. A Q wrong by a factor of 2 either way is reached within the cap and fails on the comparison.
 
 ### An AC run cannot serve
 
@@ -74,8 +74,8 @@ A step counts as locked when the ring's phase, sampled once per reference period
 | f0 | the `ring_free` testbench run on the same netlist, with the harmonic generator at rest added | tests/test_tool_figures.py | within 1% |
 | I_osc | charge balance at 195 uA: the charge of one rising swing over the swing gives the node's capacitance, and w0 times that and the fundamental of the node voltage gives the current | tests/test_tool_figures.py | within 25% (109.5 uA against 107.8 uA when first run) |
 | Q | three single-pole stages with ideal transconductors, in an AC run and in driven transients, against 3 sqrt(3) / 8 | tests/test_measure.py | within 1% and 2% |
-| Q on the real ring | the lock band under 13 uA of ideal injection at f0, at tt | runs/q_check.md | implied 1.220 against 1.258 |
-| c | the phase of the free-running ring with 10 uA of DC into both stage-1 nodes, sampled once per period of a reference at f0 / 3, at tt | runs/q_check.md | +3.614% against +3.608% predicted |
+| Q on the real ring | the lock band under 13 uA of ideal injection at f0, at tt | runs/q_check.md | implied 1.098 against 1.270, a miss (below) |
+| c | the phase of the free-running ring with 10 uA of DC into both stage-1 nodes, sampled once per period of a reference at f0 / 3, at tt | runs/q_check.md | +3.513% against +3.513% predicted |
 | net I0, I1, I3 | curves with a linear path of known slope, where I1 falls by exactly slope times amplitude and I3 and I0 stay as hand-calculated | tests/test_fourier.py | exact |
 | spur | a synthetic record with a 400 MHz tone 20 dB under its carrier, and a record one period short, which must fail | tests/test_locked.py | within 0.01 dB |
 
@@ -105,17 +105,19 @@ With Q doubled the predicted half-width halves, and a cap of 3 times it still re
 
 ## What the proof found
 
-With Q taken with the core held and the injection through the canceller, the relation holds within 30% at every edge of the design and of the variant in tests/cases, at tt, ss_1v62_125c and ff_1v98_m40c.
+The harmonic generator is now the drawn `clipper` cell, whose devices carry the drain and source areas of the kit's symbols, driven by the ideal stand-in of design/targets.toml. With it the relation holds within 30% at five of six edges of the design and at all six of the variant in tests/cases, at tt, ss_1v62_125c and ff_1v98_m40c. The design misses at ss_1v62_125c below, by 30.6%.
 
 | Ring | tt below | tt above | ss below | ss above | ff below | ff above |
 |---|---|---|---|---|---|---|
-| design, measured | -8.902% | +8.476% | -4.402% | +6.422% | -14.235% | +16.646% |
-| design, error | 4.8% | 4.6% | 21.4% | 20.4% | 1.6% | 10.6% |
-| variant, measured | -8.676% | +10.061% | -4.061% | +7.165% | -13.907% | +16.805% |
-| variant, error | 5.1% | 7.2% | 4.0% | 24.3% | 1.8% | 9.5% |
+| design, measured | -8.036% | +7.960% | -3.793% | +6.216% | -12.943% | +15.622% |
+| design, error | 11.2% | 4.6% | 30.6% | 11.1% | 8.2% | 19.4% |
+| variant, measured | -7.496% | +10.070% | -3.247% | +7.398% | -12.164% | +16.546% |
+| variant, error | 1.7% | 7.1% | 7.3% | 10.7% | 9.7% | 1.3% |
 
-- The largest errors are at ss_1v62_125c, where the band's centre moves most. There the net DC term under drive moves the free-running ring by +2.2% for the design and +2.8% for the variant, while the measured centres lie at +1.0% and +1.6%. The centres agree in sign.
-- The doubled-Q column misses by 60% to 622% at every edge but ss above, where it reads 24.9% for the design and 17.1% for the variant. The patched proof is therefore caught at the other edges.
-- The first proof, with the open core and without the canceller, missed at five of six edges and ran into its sweep's end below f0 at tt and ff_1v98_m40c. Its table is in the history of runs/proof.md.
+- The half-widths agree within 1% to 14%. The miss comes from the centre. At ss_1v62_125c the net DC term under drive moves the free-running ring by +2.04%, while the measured band's centre lies at +1.21%, and the lower edge there lies only 2.9% from f0, so 0.8 points of centre are 30% of it. The same corner showed +2.22% against +1.01% with the template clipper of the previous part, where its error stayed at 21.4%.
+- The doubled-Q column misses by 37.7% to 780.8% at every edge of the design.
+- The first proof, with the open core and without the canceller, missed at five of six edges. The proof with the template clipper, whose devices had no junction areas, passed at all twelve edges. Both tables are in the history of runs/proof.md.
 
-These figures come from `kadlocksizer proof --workers 5 --keep-going` and `make proof-variant`, whose tables are runs/proof.md and runs/variant/proof.md.
+The Q check also misses with the drawn cell. At tt it gives an implied Q of 1.098 against 1.270 from the opened loop, 13.5% apart (runs/q_check.md). The drain junctions of the clipper's mirrors and canceller add about 5 fF to each stage-1 node, against the node's 22 fF. They raise I_osc from 118.35 uA to 135.06 uA, and the core current for 1.2 GHz from 206.2 uA to 219.9 uA, while the band under 13 uA of ideal injection narrows only from 4.50% to 4.38%. With the drain and source areas stripped from a copy of the clipper's netlist, the same check gives 1.220 against 1.258 again. With a plain 5 fF capacitor on each stage-1 node in their place it gives 1.073 against 1.274, 15.8% apart, with I_osc up 21% and the band 6% narrower. So it is the added capacitance at the injected node, not the junctions' nonlinearity, and the relation with I_osc as the channel current at that node does not follow it. The definition of I_osc or of Q has to account for a node that is heavier than the others. Both misses are listed in signoff/pending, and while the clean proof and the clean Q check fail, the faults planted in them cannot be told from them.
+
+These figures come from `kadlocksizer proof --workers 5 --keep-going`, `make proof-variant` and `make q-check`, whose tables are runs/proof.md, runs/variant/proof.md and runs/q_check.md. The stripped run was `kadlocksizer q-check --clipper-netlist build/nojunction/clipper.spice`, with that netlist made from build/xschem/clipper.spice by deleting its ad, as, pd, ps, nrd and nrs parameters with sed, and the capacitor run the same with `Cextra node vss 5f` added inside that copy's subcircuit (build/lincap/clipper.spice).

@@ -1,46 +1,54 @@
 # Tool report
 
 Made by `kadlocksizer evaluate`. Each column is one corner. Currents are amplitudes at the stage-1 node of one ring.
+The ideal stand-in of design/targets.toml drives both clippers in place of the reference buffer.
 I0, I1 and I3 are those of the net current of the clipper and canceller into the held node under the
-corner's own drive, and bare is the clipper alone. The running rows come from the ring locked at f0,
-as the mirrors and canceller deliver into each swinging stage-1 node (a / b), with the spur of the
-stage-3 difference from a coherent FFT over 16 reference periods of the same run.
+drive waveform at the corner's own reference, and bare is the clipper with its canceller off. The
+running rows come from the ring locked at f0 through the same drive, as the mirrors and canceller
+deliver into each swinging stage-1 node (a / b), with the spur of the stage-3 difference from a
+coherent FFT over 16 reference periods of the same run.
 The lock relation uses I3 at the smallest drive. The margin P is that of the architecture's Lock range section.
 
 | Figure | tt | ss_1v62_125c | ff_1v98_m40c |
 |---|---|---|---|
-| core_current_ua | 206.17 | 203.96 | 209.11 |
-| f0_ghz | 1.1983 | 1.2000 | 1.1994 |
-| core_v | 1.169 | 1.145 | 1.170 |
-| stage1_mean_v | 0.531 | 0.558 | 0.510 |
-| i_osc_ua | 118.35 | 125.68 | 109.01 |
-| q | 1.258 | 1.298 | 1.184 |
-| loop_close_ghz | 1.1972 | 1.1995 | 1.1986 |
-| loop_gain_at_close | 1.0002 | 1.0001 | 1.0008 |
+| core_current_ua | 219.93 | 220.47 | 220.22 |
+| f0_ghz | 1.1993 | 1.1989 | 1.1997 |
+| core_v | 1.182 | 1.162 | 1.179 |
+| stage1_mean_v | 0.530 | 0.561 | 0.506 |
+| i_osc_ua | 135.06 | 145.07 | 122.32 |
+| q | 1.270 | 1.308 | 1.199 |
+| loop_close_ghz | 1.1969 | 1.1977 | 1.1979 |
+| loop_gain_at_close | 1.0003 | 1.0000 | 1.0010 |
+| reference_v | 0.40 | 0.36 | 0.44 |
 | drive_v | 0.600 | 0.540 | 0.660 |
-| rest_ua | -0.69 | 5.37 | -5.07 |
-| i0_ua | -0.18 | 12.69 | -3.61 |
-| i1_ua | 0.29 | 4.97 | 16.02 |
-| i1_bare_ua | 58.66 | 50.77 | 93.29 |
-| i3_ua | 25.88 | 19.08 | 37.53 |
-| i3_over_i1 | 88.660 | 3.839 | 2.343 |
-| i3_smallest_drive_ua | 18.56 | 19.08 | 21.18 |
-| i3_over_i1_largest_drive | 1.961 | 0.867 | 2.343 |
-| running_smallest_drive_v | 0.540 | 0.540 | 0.540 |
-| running_smallest_i0_ua | 9.40 / 9.40 | 18.26 / 18.26 | 7.98 / 7.98 |
-| running_smallest_i1_ua | 19.81 / 19.81 | 5.57 / 5.57 | 23.92 / 23.92 |
-| running_smallest_i3_ua | 12.41 / 12.41 | 12.22 / 12.22 | 19.82 / 19.82 |
-| running_smallest_i1_over_i_osc | 0.167 | 0.044 | 0.219 |
-| spur_smallest_drive_dbc | -24.02 | -37.17 | -17.81 |
-| running_largest_drive_v | 0.660 | 0.660 | 0.660 |
-| running_largest_i0_ua | 12.91 / 12.91 | 22.06 / 22.06 | 13.54 / 13.54 |
-| running_largest_i1_ua | 5.93 / 5.93 | 21.88 / 21.88 | 9.67 / 9.67 |
-| running_largest_i3_ua | 16.04 / 16.04 | 14.05 / 14.05 | 27.27 / 27.27 |
-| running_largest_i1_over_i_osc | 0.050 | 0.174 | 0.089 |
-| spur_largest_drive_dbc | -29.36 | -21.12 | -34.67 |
-| centre_offset_pct | +0.194 | +2.221 | +0.525 |
-| half_width_pct | 6.232 | 5.846 | 8.201 |
-| edge_below_pct | 6.362 | 5.842 | 8.244 |
-| edge_above_pct | 6.086 | 5.850 | 8.151 |
-| margin_p_pct | 6.591 | 9.775 | 7.110 |
-| shortfall_pct | 0.505 | 3.933 | 0.000 |
+| drive_smallest_reference_v | 0.540 | 0.540 | 0.540 |
+| drive_largest_reference_v | 0.660 | 0.660 | 0.660 |
+| drive_settling_ns | stand-in | stand-in | stand-in |
+| front_end_supply_rest_ma | stand-in | stand-in | stand-in |
+| front_end_supply_driven_ma | stand-in | stand-in | stand-in |
+| rest_ua | -0.69 | 5.31 | -5.00 |
+| i0_ua | -0.16 | 12.37 | -3.46 |
+| i1_ua | 0.25 | 4.76 | 15.72 |
+| i1_bare_ua | 57.67 | 50.04 | 91.16 |
+| i3_ua | 25.45 | 18.77 | 36.73 |
+| i3_over_i1 | 100.437 | 3.946 | 2.336 |
+| i3_smallest_drive_ua | 18.31 | 18.77 | 20.86 |
+| i3_over_i1_largest_drive | 1.971 | 0.872 | 2.336 |
+| running_smallest_reference_v | 0.36 | 0.36 | 0.36 |
+| running_smallest_i0_ua | 9.22 / 9.22 | 17.75 / 17.75 | 7.92 / 7.92 |
+| running_smallest_i1_ua | 19.48 / 19.48 | 5.40 / 5.40 | 23.51 / 23.51 |
+| running_smallest_i3_ua | 12.04 / 12.04 | 11.82 / 11.82 | 19.33 / 19.33 |
+| running_smallest_i1_over_i_osc | 0.144 | 0.037 | 0.192 |
+| spur_smallest_drive_dbc | -24.53 | -37.09 | -18.63 |
+| running_largest_reference_v | 0.44 | 0.44 | 0.44 |
+| running_largest_i0_ua | 12.61 / 12.61 | 21.34 / 21.34 | 13.33 / 13.33 |
+| running_largest_i1_ua | 5.70 / 5.71 | 21.52 / 21.52 | 9.34 / 9.34 |
+| running_largest_i3_ua | 15.50 / 15.50 | 13.34 / 13.34 | 26.55 / 26.55 |
+| running_largest_i1_over_i_osc | 0.042 | 0.148 | 0.076 |
+| spur_largest_drive_dbc | -29.84 | -21.68 | -34.12 |
+| centre_offset_pct | +0.194 | +2.043 | +0.557 |
+| half_width_pct | 5.338 | 4.947 | 7.110 |
+| edge_below_pct | 5.396 | 5.031 | 7.133 |
+| edge_above_pct | 5.275 | 4.853 | 7.084 |
+| margin_p_pct | 6.591 | 9.496 | 7.161 |
+| shortfall_pct | 1.316 | 4.643 | 0.076 |
