@@ -27,23 +27,21 @@ class Drive:
     amplitude: float
     shape: tuple
     means: dict
-    held: tuple
     supply: float
 
 
 @dataclass(frozen=True)
 class BufferRun:
     rest: dict
-    rest_current: float
     rest_supply: float
     drives: list
     settle_ns: float
 
 
-def period_coefficient(time, signal, frequency, start, order=1, points=SHAPE_POINTS):
+def period_coefficient(time, signal, frequency, start, points=SHAPE_POINTS):
     uniform = start + np.arange(points) / (frequency * points)
     values = np.interp(uniform, time, signal)
-    return 2 * np.mean(values * np.exp(-2j * math.pi * order * frequency * (uniform - start)))
+    return 2 * np.mean(values * np.exp(-2j * math.pi * frequency * (uniform - start)))
 
 
 def settling(time, signal, frequency, start, stop):
@@ -96,7 +94,6 @@ def analyse_buffer(result, plan, ends, reference_frequency, references):
     time = result.vector("time")
     proof.check_reference(time, result.vector("v(phase)"), plan.samples)
     supply = -result.vector("i(vvdd)")
-    current = result.vector("i(vnode_a)")
 
     def mean(vector, start, stop):
         uniform = np.linspace(start, stop, 4096)
@@ -107,21 +104,18 @@ def analyse_buffer(result, plan, ends, reference_frequency, references):
     drives = []
     for reference, (first, last) in zip(references, plan.windows):
         start, stop = plan.samples[first], plan.samples[last]
-        spectrum = locked.coherent_spectrum(time, current, reference_frequency, start)
-        held = (float(spectrum[0].real), float(abs(spectrum[WINDOW_PERIODS])), float(abs(spectrum[3 * WINDOW_PERIODS])))
         drives.append(Drive(
             reference=reference,
             amplitude=float(abs(locked.coherent_spectrum(time, result.vector("v(drive_na)"), reference_frequency,
                                                          start)[WINDOW_PERIODS])),
             shape=shape_of(time, result.vector("v(drive_na)"), reference_frequency, start, WINDOW_PERIODS),
             means={key: mean(result.vector(name), start, stop) for key, name in DRIVE_NODES.items()},
-            held=held,
             supply=mean(supply, start, stop),
         ))
     settle = settling(time, result.vector("v(drive_na)"), reference_frequency, plan.samples[ends[0]],
                       plan.samples[ends[1]])
-    return BufferRun(rest=rest, rest_current=mean(current, rest_start, rest_stop),
-                     rest_supply=mean(supply, rest_start, rest_stop), drives=drives, settle_ns=settle * 1e9)
+    return BufferRun(rest=rest, rest_supply=mean(supply, rest_start, rest_stop), drives=drives,
+                     settle_ns=settle * 1e9)
 
 
 def stand_in(front, references):
@@ -129,9 +123,9 @@ def stand_in(front, references):
     phase = 2 * math.pi * np.arange(SHAPE_POINTS) / SHAPE_POINTS
     drives = [Drive(reference=value, amplitude=front.drive_amplitude(value),
                     shape=tuple(float(item) for item in front.drive_amplitude(value) * np.cos(phase)),
-                    means=dict(front.bias), held=None, supply=None)
+                    means=dict(front.bias), supply=None)
               for value in references]
-    return BufferRun(rest=dict(front.bias), rest_current=None, rest_supply=None, drives=drives, settle_ns=None)
+    return BufferRun(rest=dict(front.bias), rest_supply=None, drives=drives, settle_ns=None)
 
 
 def drives_for(corner, kit, front, node_voltage, reference_frequency, references, folder):

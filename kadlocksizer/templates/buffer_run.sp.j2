@@ -14,6 +14,6 @@ Vamplitude amplitude 0 pwl({{ amplitude }})
 
 {% include "harmonic_driven.sp.j2" %}
 
-.save v(phase) v(drive_na) v(drive_pa) v(cancel_na) v(cancel_pa) i(vnode_a) i(vvdd)
+.save v(phase) v(drive_na) v(drive_pa) v(cancel_na) v(cancel_pa) i(vvdd)
 .tran {{ step }} {{ stop }} 0 {{ step }}
 .end
