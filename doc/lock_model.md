@@ -118,6 +118,6 @@ The harmonic generator is now the drawn `clipper` cell, whose devices carry the 
 - The doubled-Q column misses by 37.7% to 780.8% at every edge of the design.
 - The first proof, with the open core and without the canceller, missed at five of six edges. The proof with the template clipper, whose devices had no junction areas, passed at all twelve edges. Both tables are in the history of runs/proof.md.
 
-The Q check also misses with the drawn cell. At tt it gives an implied Q of 1.098 against 1.270 from the opened loop, 13.5% apart (runs/q_check.md). The drain junctions of the clipper's mirrors and canceller add about 5 fF to each stage-1 node, against the node's 22 fF. They raise I_osc from 118.35 uA to 135.06 uA, and the core current for 1.2 GHz from 206.2 uA to 219.9 uA, while the band under 13 uA of ideal injection narrows only from 4.50% to 4.38%. With the drain and source areas stripped from a copy of the clipper's netlist, the same check gives 1.220 against 1.258 again. With a plain 5 fF capacitor on each stage-1 node in their place it gives 1.073 against 1.274, 15.8% apart, with I_osc up 21% and the band 6% narrower. So it is the added capacitance at the injected node, not the junctions' nonlinearity, and the relation with I_osc as the channel current at that node does not follow it. The definition of I_osc or of Q has to account for a node that is heavier than the others. One reading, not yet tested, is that a switching ring moves an edge by the injected charge over the device current at the node's crossing, and that this current grows less with the node's capacitance than the fundamental does. A trial of the opened loop whose replay kept each edge's own duration instead of scaling it with the period, run from a script outside the repository that was not kept, gave Q = 1.48 with and without the 5 fF, so the replay's time scaling does not explain it. The ring devices' current at the node's mid-swing crossing grows by 14% with the 5 fF, against 5% for the I_osc that the band implies, so that reading alone does not explain it either. Both misses are listed in signoff/pending, and while the clean proof and the clean Q check fail, the faults planted in them cannot be told from them.
+The Q check also misses with the drawn cell. At tt it gives an implied Q of 1.098 against 1.270 from the opened loop, 13.5% apart (runs/q_check.md). The drain junctions of the clipper's mirrors and canceller add about 5 fF to each stage-1 node, against the node's 22 fF. They raise I_osc from 118.35 uA to 135.06 uA, and the core current for 1.2 GHz from 206.2 uA to 219.9 uA, while the band under 13 uA of ideal injection narrows only from 4.50% to 4.38%. With the drain and source areas stripped from a copy of the clipper's netlist, the same check gives 1.220 against 1.258 again. With a plain 5 fF capacitor on each stage-1 node in their place it gives 1.073 against 1.274, 15.8% apart, with I_osc up 21% and the band 6% narrower. So it is the added capacitance at the injected node, not the junctions' nonlinearity, and the relation with I_osc as the channel current at that node does not follow it. With 5 fF on every node of both rings instead, the check gives 1.255 against 1.275, 1.5% apart, with I_osc up 29% and the band 25% narrower. The relation therefore holds for a ring loaded evenly and misses for one whose injected node is heavier than the others, and the definition of I_osc or of Q has to account for that. One reading, not yet tested, is that a switching ring moves an edge by the injected charge over the device current at the node's crossing, and that this current grows less with the node's capacitance than the fundamental does. A trial of the opened loop whose replay kept each edge's own duration instead of scaling it with the period, run from a script outside the repository that was not kept, gave Q = 1.48 with and without the 5 fF, so the replay's time scaling does not explain it. The ring devices' current at the node's mid-swing crossing grows by 14% with the 5 fF, against 5% for the I_osc that the band implies, so that reading alone does not explain it either. Both misses are listed in signoff/pending, and while the clean proof and the clean Q check fail, the faults planted in them cannot be told from them.
 
-These figures come from `kadlocksizer proof --workers 5 --keep-going`, `make proof-variant` and `make q-check`, whose tables are runs/proof.md, runs/variant/proof.md and runs/q_check.md. The stripped run was `kadlocksizer q-check --clipper-netlist build/nojunction/clipper.spice`, with that netlist made from build/xschem/clipper.spice by deleting its ad, as, pd, ps, nrd and nrs parameters with sed, and the capacitor run the same with `Cextra node vss 5f` added inside that copy's subcircuit (build/lincap/clipper.spice).
+These figures come from `kadlocksizer proof --workers 5 --keep-going`, `make proof-variant` and `make q-check`, whose tables are runs/proof.md, runs/variant/proof.md and runs/q_check.md. The stripped run was `kadlocksizer q-check --clipper-netlist build/nojunction/clipper.spice`, with that netlist made from build/xschem/clipper.spice by deleting its ad, as, pd, ps, nrd and nrs parameters with sed, and the capacitor run the same with `Cextra node vss 5f` added inside that copy's subcircuit (build/lincap/clipper.spice). The evenly loaded run added 5 fF from each stage-2 and stage-3 node to vss inside a copy of the ring's netlist (build/allcap/ring.spice, given with `--netlist`) and used the same clipper copy.
