@@ -126,11 +126,20 @@ def evaluate_corner(corner, targets, front, netlist, folder, say):
                                                      for value in amplitudes)
         + (f", settled in {buffer.settle_ns:.1f} ns" if buffer.settle_ns is not None else " from the stand-in"))
 
+    # The stand-in holds every input at the same means, so one DC sweep serves all of its drives.
+    transfers = {}
+
+    def transfer_at(means):
+        key = tuple(sorted(means.items()))
+        if key not in transfers:
+            transfers[key] = measure.clipper_curve(corner, kit, front, free.stage1_voltage, means,
+                                                   folder / f"clipper{len(transfers) + 1}")
+        return transfers[key]
+
     harmonics = {}
     for value in amplitudes:
         drive = drives[value]
-        transfer = measure.clipper_curve(corner, kit, front, free.stage1_voltage, drive.means,
-                                         folder / f"clipper_{value:g}")
+        transfer = transfer_at(drive.means)
         source = f"{corner.name} harmonic generator at {value:g} V of reference"
         harmonics[value] = (fourier.harmonics_of_shape(transfer.drive, transfer.net, drive.shape, source),
                             fourier.harmonics_of_shape(transfer.drive, transfer.bare, drive.shape, source))
@@ -141,7 +150,7 @@ def evaluate_corner(corner, targets, front, netlist, folder, say):
 
     # The free-running ring already carries the harmonic generator's rest current, so only the change
     # of the DC term under drive moves the centre.
-    at_rest = measure.clipper_curve(corner, kit, front, free.stage1_voltage, buffer.rest, folder / "clipper_rest")
+    at_rest = transfer_at(buffer.rest)
     rest = float(np.interp(0.0, at_rest.drive, at_rest.net))
     centre_shift = measure.centre_shift(corner, kit, netlist, front, free, own.i0 - rest, load, folder / "offset")
     offset = abs(centre_shift)

@@ -38,19 +38,14 @@ class BufferRun:
     settle_ns: float
 
 
-def period_coefficient(time, signal, frequency, start, points=SHAPE_POINTS):
-    uniform = start + np.arange(points) / (frequency * points)
-    values = np.interp(uniform, time, signal)
-    return 2 * np.mean(values * np.exp(-2j * math.pi * frequency * (uniform - start)))
-
-
 def settling(time, signal, frequency, start, stop):
     """Time from start until the fundamental, taken over each period, stays within SETTLED_AMPLITUDE of its
     final amplitude and SETTLED_PHASE_DEGREES of its final phase."""
     periods = int(round((stop - start) * frequency))
     if periods < 2:
         raise MeasureError("the driven record is shorter than two reference periods")
-    values = [period_coefficient(time, signal, frequency, start + index / frequency) for index in range(periods)]
+    values = [measure.coherent_spectrum(time, signal, frequency, start + index / frequency, 1, SHAPE_POINTS)[1]
+              for index in range(periods)]
     final = values[-1]
     if abs(final) == 0:
         raise MeasureError("the drive has no fundamental at the end of the record")
@@ -106,8 +101,8 @@ def analyse_buffer(result, plan, ends, reference_frequency, references):
         start, stop = plan.samples[first], plan.samples[last]
         drives.append(Drive(
             reference=reference,
-            amplitude=float(abs(locked.coherent_spectrum(time, result.vector("v(drive_na)"), reference_frequency,
-                                                         start)[WINDOW_PERIODS])),
+            amplitude=float(abs(measure.coherent_spectrum(time, result.vector("v(drive_na)"), reference_frequency,
+                                                          start, WINDOW_PERIODS)[WINDOW_PERIODS])),
             shape=shape_of(time, result.vector("v(drive_na)"), reference_frequency, start, WINDOW_PERIODS),
             means={key: mean(result.vector(name), start, stop) for key, name in DRIVE_NODES.items()},
             supply=mean(supply, start, stop),

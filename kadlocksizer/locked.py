@@ -10,7 +10,6 @@ from kadlocksizer.measure import MeasureError
 
 SPUR_PERIODS = proof.MEASURED_PERIODS
 SETTLE_PERIODS = 24
-POINTS_PER_PERIOD = 1024
 RUN_STEP = 5e-12
 
 # Channel currents of the harmonic generator into each stage-1 node, each with the sign that makes it
@@ -39,29 +38,9 @@ class Running:
 
 
 # COHERENT SPECTRUM
-def coherent_spectrum(time, signal, frequency, start, periods=SPUR_PERIODS):
-    """Amplitudes of the harmonics of frequency / periods over exactly that many periods from start.
-    Bin k is the component at k / periods times frequency; bin 0 holds the mean."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    stop = start + periods / frequency
-    slack = 1e-3 / (frequency * POINTS_PER_PERIOD)
-    if time.size < 2 or time[0] > start + slack or time[-1] < stop - slack:
-        covered = max(0.0, min(time[-1], stop) - max(time[0], start)) * frequency if time.size else 0.0
-        raise MeasureError(f"the record covers {covered:.2f} of the {periods} periods that the coherent "
-                           f"window needs")
-    if not np.all(np.isfinite(signal)):
-        raise MeasureError("the record holds a value that is not a finite number")
-    uniform = start + np.arange(periods * POINTS_PER_PERIOD) / (frequency * POINTS_PER_PERIOD)
-    values = np.interp(uniform, time, signal)
-    spectrum = np.fft.rfft(values) * 2 / values.size
-    spectrum[0] /= 2
-    return spectrum
-
-
 def spur_dbc(time, signal, reference, start):
     """The tone at the reference against the carrier at three times it, in dBc."""
-    spectrum = coherent_spectrum(time, signal, reference, start)
+    spectrum = measure.coherent_spectrum(time, signal, reference, start, SPUR_PERIODS)
     tone, carrier = abs(spectrum[SPUR_PERIODS]), abs(spectrum[3 * SPUR_PERIODS])
     # Rounding leaves about 1e-16 of the largest component in an empty bin.
     floor = 1e-9 * float(np.max(np.abs(spectrum[1:])))
@@ -71,7 +50,7 @@ def spur_dbc(time, signal, reference, start):
 
 
 def harmonics(time, current, reference, start):
-    spectrum = coherent_spectrum(time, current, reference, start)
+    spectrum = measure.coherent_spectrum(time, current, reference, start, SPUR_PERIODS)
     return float(spectrum[0].real), float(abs(spectrum[SPUR_PERIODS])), float(abs(spectrum[3 * SPUR_PERIODS]))
 
 

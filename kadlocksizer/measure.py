@@ -33,6 +33,7 @@ FREE_STOP = 30e-9
 FREE_SETTLE = 12e-9
 FREE_STEP = 2e-12
 RESAMPLE = 64
+COHERENT_POINTS = 1024
 SHAPE_POINTS = 128
 
 # Drive offsets of the opened loop, as fractions of f0
@@ -109,12 +110,30 @@ def rising_crossings(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def coherent_spectrum(time, signal, frequency, start, periods, points=COHERENT_POINTS):
+    """Amplitudes of the harmonics of frequency / periods over exactly that many periods of frequency from
+    start. Bin k is the component at k / periods times frequency, and bin 0 holds the mean."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    stop = start + periods / frequency
+    slack = 1e-3 / (frequency * points)
+    if time.size < 2 or time[0] > start + slack or time[-1] < stop - slack:
+        covered = max(0.0, min(time[-1], stop) - max(time[0], start)) * frequency if time.size else 0.0
+        raise MeasureError(f"the record covers {covered:.2f} of the {periods} periods that the coherent "
+                           f"window needs")
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("the record holds a value that is not a finite number")
+    uniform = start + np.arange(periods * points) / (frequency * points)
+    values = np.interp(uniform, time, signal)
+    spectrum = np.fft.rfft(values) * 2 / values.size
+    spectrum[0] /= 2
+    return spectrum
+
+
 def fundamental(time, signal, start, stop, periods):
     """Amplitude of the component at periods / (stop - start) over that whole window."""
-    uniform = np.linspace(start, stop, periods * RESAMPLE, endpoint=False)
-    values = np.interp(uniform, time, signal)
-    phase = 2 * math.pi * periods * (uniform - start) / (stop - start)
-    return float(2 * abs(np.mean(values * np.exp(-1j * phase))))
+    spectrum = coherent_spectrum(time, signal, periods / (stop - start), start, periods, RESAMPLE)
+    return float(abs(spectrum[periods]))
 
 
 def analyse_free(result, core_current, settle=FREE_SETTLE):
@@ -228,10 +247,8 @@ def driven_response(time, driven, returned, frequency, periods):
     start = stop - periods / frequency
     if start < time[0]:
         raise MeasureError(f"the run is shorter than {periods} periods at {frequency:g} Hz")
-    uniform = np.linspace(start, stop, periods * RESAMPLE, endpoint=False)
-    rotation = np.exp(-2j * math.pi * frequency * (uniform - start))
-    drive = np.mean(np.interp(uniform, time, driven) * rotation)
-    back = np.mean(np.interp(uniform, time, returned) * rotation)
+    drive = coherent_spectrum(time, driven, frequency, start, periods, RESAMPLE)[periods]
+    back = coherent_spectrum(time, returned, frequency, start, periods, RESAMPLE)[periods]
     if abs(drive) == 0:
         raise MeasureError(f"the drive has no component at {frequency:g} Hz")
     return back / drive

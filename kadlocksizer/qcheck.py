@@ -20,35 +20,44 @@ class CheckError(ToolError):
 
 
 @dataclass(frozen=True)
-class QComparison:
-    below: float
-    above: float
-    half_width: float
-    implied: float
-    loop: float
+class Agreement:
+    """A figure against the one it must agree with, as a fraction of the latter."""
+
+    value: float
+    against: float
+    limit: float
 
     @property
     def error(self):
-        return self.implied / self.loop - 1
+        return self.value / self.against - 1
 
     @property
     def passed(self):
-        return abs(self.error) <= ALLOWED_Q_ERROR
+        return abs(self.error) <= self.limit
 
 
 @dataclass(frozen=True)
-class CentreComparison:
+class QComparison(Agreement):
+    below: float
+    above: float
+    half_width: float
+
+    @property
+    def implied(self):
+        return self.value
+
+
+@dataclass(frozen=True)
+class CentreComparison(Agreement):
     current: float
-    predicted: float
-    measured: float
 
     @property
-    def error(self):
-        return self.measured / self.predicted - 1
+    def measured(self):
+        return self.value
 
     @property
-    def passed(self):
-        return abs(self.error) <= ALLOWED_CENTRE_ERROR
+    def predicted(self):
+        return self.against
 
 
 @dataclass(frozen=True)
@@ -73,13 +82,13 @@ def compare_q(injection, i_osc, loop_q, first_edge, second_edge):
     if not below < 0 < above:
         raise CheckError(f"the edges {below:+.3%} and {above:+.3%} do not hold f0 between them")
     half_width = (above - below) / 2
-    return QComparison(below, above, half_width, (injection / i_osc) / (2 * half_width), loop_q)
+    return QComparison((injection / i_osc) / (2 * half_width), loop_q, ALLOWED_Q_ERROR, below, above, half_width)
 
 
 def compare_centre(current, predicted, measured):
     if predicted == 0:
         raise CheckError(f"the tool predicts no shift for {current * 1e6:g} uA, so the comparison is undecided")
-    return CentreComparison(current, predicted, measured)
+    return CentreComparison(measured, predicted, ALLOWED_CENTRE_ERROR, current)
 
 
 # FREE-RUNNING PHASE
