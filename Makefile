@@ -5,7 +5,7 @@ KIT := sky130A
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 SIZES := design/tripler.toml
 CELLS := ring
-SCHEMATICS := ring clipper ref_buffer
+SCHEMATICS := ring clipper injector ref_buffer
 NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice)
 
 .PHONY: all views schematics layouts signoff test report proof proof-variant q-check front-end relation clean

@@ -1,3 +1,4 @@
+import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,6 +27,7 @@ TARGET_KEYS = {
     "ring.probes": int,
     "drive.reference_dc": float,
     "drive.source_resistance": float,
+    "drive.phases": int,
     "drive.buffer_gain": float,
     "drive.stand_in_resistance": float,
     "drive.drive_n_bias": float,
@@ -90,6 +92,7 @@ class CornerReport:
     band: lockrange.Band
     required: float
     shortfall: float
+    phases: int = 1
 
 
 def references(corner, targets):
@@ -99,6 +102,11 @@ def references(corner, targets):
     return own, targets["drive.smallest_reference"], targets["drive.largest_reference"]
 
 
+def ratio(harmonics):
+    """I3/I1, infinite where a three-phase drive leaves no fundamental at the held node."""
+    return harmonics.ratio if harmonics.i1 else math.inf
+
+
 def front_end(targets, clipper_netlist, buffer_netlist=None):
     """Without a buffer netlist, ideal sines about the biases of design/targets.toml stand in for the buffer.
     The pfet biases are measured down from vdd."""
@@ -106,7 +114,8 @@ def front_end(targets, clipper_netlist, buffer_netlist=None):
             "cancel_n": f"{targets['drive.cancel_n_bias']:g}", "cancel_p": f"{{vdd - {targets['drive.cancel_p_bias']:g}}}"}
     return measure.FrontEnd(Path(clipper_netlist), Path(buffer_netlist) if buffer_netlist else None,
                             targets["drive.reference_dc"], targets["drive.source_resistance"],
-                            targets["drive.buffer_gain"], bias, targets["drive.stand_in_resistance"])
+                            targets["drive.buffer_gain"], bias, targets["drive.stand_in_resistance"],
+                            targets["drive.phases"])
 
 
 def evaluate_corner(corner, targets, front, netlist, folder, say):
@@ -141,12 +150,16 @@ def evaluate_corner(corner, targets, front, netlist, folder, say):
         drive = drives[value]
         transfer = transfer_at(drive.means)
         source = f"{corner.name} harmonic generator at {value:g} V of reference"
-        harmonics[value] = (fourier.harmonics_of_shape(transfer.drive, transfer.net, drive.shape, source),
-                            fourier.harmonics_of_shape(transfer.drive, transfer.bare, drive.shape, source))
+        if front.phases == 3:
+            harmonics[value] = tuple(fourier.harmonics_of_shapes(transfer.drive, curve, drive.node_shapes(), source)
+                                     for curve in (transfer.net, transfer.bare))
+        else:
+            harmonics[value] = tuple(fourier.harmonics_of_shape(transfer.drive, curve, drive.shape, source)
+                                     for curve in (transfer.net, transfer.bare))
     own, own_bare = harmonics[own_reference]
     smallest, largest = harmonics[small][0], harmonics[large][0]
     say(f"{corner.name}: I3 {abs(smallest.i3) * 1e6:.2f} uA at the smallest reference, "
-        f"I3/I1 {largest.ratio:.3f} at the largest")
+        f"I3/I1 {ratio(largest):.3f} at the largest")
 
     # The free-running ring already carries the harmonic generator's rest current, so only the change
     # of the DC term under drive moves the centre.
@@ -174,6 +187,7 @@ def evaluate_corner(corner, targets, front, netlist, folder, say):
         reference=own_reference, amplitude=drives[own_reference].amplitude, buffer=buffer, rest=rest, own=own,
         own_bare=own_bare, smallest=smallest, largest=largest, running=running, offset=offset,
         centre_shift=centre_shift, band=band, required=required, shortfall=max(0.0, required - band.narrower),
+        phases=front.phases,
     )
 
 
@@ -208,6 +222,8 @@ COLUMNS = [
     ("drive_smallest_reference_v", "{:.3f}", lambda r: r.buffer.drives[0].amplitude),
     ("drive_largest_reference_v", "{:.3f}", lambda r: r.buffer.drives[-1].amplitude),
     ("drive_settling_ns", "{:.1f}", lambda r: r.buffer.settle_ns),
+    ("drive_phase_error_deg", "{:.2f}", lambda r: None if r.buffer.settle_ns is None
+     else max(drive.phase_error for drive in r.buffer.drives)),
     ("front_end_supply_rest_ma", "{:.3f}", lambda r: None if r.buffer.rest_supply is None
      else r.buffer.rest_supply * 1e3),
     ("front_end_supply_driven_ma", "{:.3f}", lambda r: None if r.buffer.rest_supply is None
@@ -217,9 +233,9 @@ COLUMNS = [
     ("i1_ua", "{:.2f}", lambda r: abs(r.own.i1) * 1e6),
     ("i1_bare_ua", "{:.2f}", lambda r: abs(r.own_bare.i1) * 1e6),
     ("i3_ua", "{:.2f}", lambda r: abs(r.own.i3) * 1e6),
-    ("i3_over_i1", "{:.3f}", lambda r: r.own.ratio),
+    ("i3_over_i1", "{:.3f}", lambda r: ratio(r.own)),
     ("i3_smallest_drive_ua", "{:.2f}", lambda r: abs(r.smallest.i3) * 1e6),
-    ("i3_over_i1_largest_drive", "{:.3f}", lambda r: r.largest.ratio),
+    ("i3_over_i1_largest_drive", "{:.3f}", lambda r: ratio(r.largest)),
 ]
 for index, label in enumerate(("smallest", "largest")):
     COLUMNS += [
@@ -259,14 +275,19 @@ def report_markdown(reports, command):
         "# Tool report",
         "",
         f"Made by `{command}`. Each column is one corner. Currents are amplitudes at the stage-1 node of one ring.",
-        *(["The reference buffer drives both clippers into held stage-1 nodes. The drive is the fundamental at",
-           "one clipping device's input, and the front end's supply current includes the clippers' mirrors."]
+        *(["The reference buffer drives the harmonic generator into held stage-1 nodes. The drive is the",
+           "fundamental at one clipping device's input, its phase error the largest distance of a drive's",
+           "fundamental from its place against the first, and the front end's supply current includes the",
+           "mirrors."]
           if reports[0].buffer.settle_ns is not None else
-          ["The ideal stand-in of design/targets.toml drives both clippers in place of the reference buffer."]),
-        "I0, I1 and I3 are those of the net current of the clipper and canceller into the held node under the",
-        "drive waveform at the corner's own reference, and bare is the clipper with its canceller off. The",
-        "running rows come from the ring locked at f0 through the same drive, as the mirrors and canceller",
-        "deliver into each swinging stage-1 node (a / b), with the spur of the stage-3 difference from a",
+          ["The ideal stand-in of the targets file drives the harmonic generator in place of the reference buffer."]),
+        *(["Each node has three injectors driven 120 degrees apart, and I0, I1 and I3 are those of their",
+           "summed current into the held node under the three drive waveforms at the corner's own reference."]
+          if reports[0].phases == 3 else
+          ["I0, I1 and I3 are those of the net current of the clipper and canceller into the held node under",
+           "the drive waveform at the corner's own reference, and bare is the clipper with its canceller off."]),
+        "The running rows come from the ring locked at f0 through the same drive, as the harmonic generator",
+        "delivers into each swinging stage-1 node (a / b), with the spur of the stage-3 difference from a",
         "coherent FFT over 16 reference periods of the same run.",
         "The lock relation uses I3 at the smallest drive. The margin P is that of the architecture's Lock range section.",
         "",

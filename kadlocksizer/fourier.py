@@ -93,6 +93,35 @@ def harmonics_of_shape(voltages, currents, shape, source="transfer curve"):
     return result
 
 
+def harmonics_of_shapes(voltages, currents, shapes, source="transfer curve"):
+    """I0, I1 and I3 of the sum of i(v_k(t)) over the drives v_k of one node's injectors, each sampled over
+    one period on the first drive's time axis from the peak of that drive's fundamental. The sum's phase is
+    free, so I1 is a magnitude and I3 a magnitude with the sign of its cosine part."""
+    voltages, currents = check_curve(voltages, currents, source)
+    shapes = np.asarray(shapes, dtype=float)
+    if shapes.ndim != 2 or shapes.shape[1] < 16 or not np.all(np.isfinite(shapes)):
+        raise CurveError(f"{source}: each drive waveform needs at least 16 finite samples of one period")
+    reach = 1e-9 * max(1.0, float(np.max(np.abs(shapes))))
+    if shapes.min() < voltages[0] - reach or shapes.max() > voltages[-1] + reach:
+        raise CurveError(f"{source}: the drives from {shapes.min():g} V to {shapes.max():g} V leave the swept range "
+                         f"{voltages[0]:g} V to {voltages[-1]:g} V")
+    phase = 2 * math.pi * np.arange(shapes.shape[1]) / shapes.shape[1]
+    current = sum(np.interp(np.clip(shape, voltages[0], voltages[-1]), voltages, currents) for shape in shapes)
+    amplitude = float(2 * np.mean(shapes[0] * np.cos(phase)))
+    if amplitude <= 0:
+        raise CurveError(f"{source}: the first drive waveform does not start at the peak of its fundamental")
+    floor = 1e-12 * float(np.max(np.abs(current)))
+    first = 2 * np.mean(current * np.exp(-1j * phase))
+    third = 2 * np.mean(current * np.exp(-3j * phase))
+    mean = float(np.mean(current))
+    return Harmonics(
+        amplitude=amplitude,
+        i0=0.0 if abs(mean) <= floor else mean,
+        i1=0.0 if abs(first) <= floor else float(abs(first)),
+        i3=0.0 if abs(third) <= floor else float(math.copysign(abs(third), third.real)),
+    )
+
+
 def read_curve(path):
     try:
         lines = open(path).read().splitlines()

@@ -13,7 +13,18 @@ SETTLE_PERIODS = 24
 WINDOW_PERIODS = 16
 SHAPE_POINTS = 256
 RUN_STEP = 5e-12
-DRIVE_NODES = {"drive_n": "v(drive_na)", "drive_p": "v(drive_pa)", "cancel_n": "v(cancel_na)", "cancel_p": "v(cancel_pa)"}
+# The inputs of one node's harmonic generator whose means the DC sweep holds, by drive phases
+DRIVE_NODES = {
+    1: {"drive_n": "v(drive_na)", "drive_p": "v(drive_pa)", "cancel_n": "v(cancel_na)", "cancel_p": "v(cancel_pa)"},
+    3: {"drive_n": "v(drive_na0)", "drive_p": "v(drive_pa0)"},
+}
+# The nfet drives of both nodes with the phase that each should have against the first, in degrees. Drive k
+# of a three-phase front end lags the first by 120 k degrees, and node b's drives are node a's inverted.
+DRIVE_PHASES = {
+    1: {"v(drive_na)": 0.0, "v(drive_nb)": 180.0},
+    3: {"v(drive_na0)": 0.0, "v(drive_na1)": -120.0, "v(drive_na2)": -240.0,
+        "v(drive_nb0)": 180.0, "v(drive_nb1)": 60.0, "v(drive_nb2)": -60.0},
+}
 # Settling of the drive after the reference starts: within these of its final amplitude and phase
 SETTLED_AMPLITUDE = 0.02
 SETTLED_PHASE_DEGREES = 0.5
@@ -28,6 +39,12 @@ class Drive:
     shape: tuple
     means: dict
     supply: float
+    shapes: tuple = ()
+    phase_error: float = 0.0
+
+    def node_shapes(self):
+        """The drive of each of one node's injectors over one period, on the first drive's time axis."""
+        return self.shapes or (self.shape,)
 
 
 @dataclass(frozen=True)
@@ -58,17 +75,37 @@ def settling(time, signal, frequency, start, stop):
     return settled / frequency
 
 
-def shape_of(time, signal, frequency, start, periods):
-    """One period of the waveform less its mean, averaged over the periods and started where its fundamental
-    peaks, so that the fundamental is a cosine."""
+def shape_of(time, signal, frequency, start, periods, reference=None):
+    """One period of the waveform less its mean, averaged over the periods and started where the fundamental
+    of the reference waveform, by default its own, peaks, so that that fundamental is a cosine."""
     points = np.arange(periods * SHAPE_POINTS) / (frequency * SHAPE_POINTS)
-    values = np.interp(start + points, time, signal).reshape(periods, SHAPE_POINTS).mean(axis=0)
-    values = values - values.mean()
-    spectrum = np.fft.rfft(values)
+
+    def period(vector):
+        values = np.interp(start + points, time, vector).reshape(periods, SHAPE_POINTS).mean(axis=0)
+        return values - values.mean()
+
+    values = period(signal)
+    spectrum = np.fft.rfft(values if reference is None else period(reference))
     turn = -np.angle(spectrum[1]) / (2 * math.pi)
     index = (np.arange(SHAPE_POINTS) + turn * SHAPE_POINTS) % SHAPE_POINTS
     return tuple(float(value) for value in np.interp(index, np.arange(SHAPE_POINTS + 1),
                                                      np.append(values, values[0])))
+
+
+def phase_error(time, result, phases, frequency, start, periods):
+    """Largest distance in degrees of a drive's fundamental from its phase against the first drive."""
+    values = {name: measure.coherent_spectrum(time, result.vector(name), frequency, start, periods)[periods]
+              for name in DRIVE_PHASES[phases]}
+    if any(abs(value) == 0 for value in values.values()):
+        raise MeasureError(f"{result.folder}: a drive has no fundamental, so its phase is undefined")
+    first = next(iter(values.values()))
+    return max(abs(math.remainder(math.degrees(np.angle(value / first)) - DRIVE_PHASES[phases][name], 360.0))
+               for name, value in values.items())
+
+
+def saved_vectors(phases):
+    return sorted(set(DRIVE_NODES[phases].values()) | set(DRIVE_PHASES[phases])
+                  | {f"v(drive_pa{k})" for k in range(3) if phases == 3})
 
 
 def buffer_deck(corner, kit, front, node_voltage, reference_frequency, references):
@@ -79,36 +116,43 @@ def buffer_deck(corner, kit, front, node_voltage, reference_frequency, reference
     amplitudes = (0.0,) + tuple(references)
     deck = measure.render(
         "buffer_run.sp.j2", corner=corner, header=corners_module.header(corner, kit), **front.values(),
-        node_voltage=f"{node_voltage:.6g}", phase=plan.phase,
+        node_voltage=f"{node_voltage:.6g}", phase=plan.phase, saves=saved_vectors(front.phases),
         amplitude=locked.amplitude_steps(amplitudes, plan.samples[ends[:-1]]), step=f"{RUN_STEP:g}",
         stop=f"{plan.stop + 1 / (3 * reference_frequency):.9e}")
     return deck, plan, ends
 
 
-def analyse_buffer(result, plan, ends, reference_frequency, references):
+def analyse_buffer(result, plan, ends, reference_frequency, references, phases=1):
     time = result.vector("time")
     proof.check_reference(time, result.vector("v(phase)"), plan.samples)
     supply = -result.vector("i(vvdd)")
+    nodes = DRIVE_NODES[phases]
+    first_drive = result.vector(nodes["drive_n"])
 
     def mean(vector, start, stop):
         uniform = np.linspace(start, stop, 4096)
         return float(np.mean(np.interp(uniform, time, vector)))
 
     rest_start, rest_stop = plan.samples[ends[0] // 2], plan.samples[ends[0]]
-    rest = {key: mean(result.vector(name), rest_start, rest_stop) for key, name in DRIVE_NODES.items()}
+    rest = {key: mean(result.vector(name), rest_start, rest_stop) for key, name in nodes.items()}
     drives = []
     for reference, (first, last) in zip(references, plan.windows):
         start, stop = plan.samples[first], plan.samples[last]
+        shapes = ()
+        if phases == 3:
+            shapes = tuple(shape_of(time, result.vector(f"v(drive_na{k})"), reference_frequency, start,
+                                    WINDOW_PERIODS, first_drive) for k in range(3))
         drives.append(Drive(
             reference=reference,
-            amplitude=float(abs(measure.coherent_spectrum(time, result.vector("v(drive_na)"), reference_frequency,
+            amplitude=float(abs(measure.coherent_spectrum(time, first_drive, reference_frequency,
                                                           start, WINDOW_PERIODS)[WINDOW_PERIODS])),
-            shape=shape_of(time, result.vector("v(drive_na)"), reference_frequency, start, WINDOW_PERIODS),
-            means={key: mean(result.vector(name), start, stop) for key, name in DRIVE_NODES.items()},
+            shape=shape_of(time, first_drive, reference_frequency, start, WINDOW_PERIODS),
+            means={key: mean(result.vector(name), start, stop) for key, name in nodes.items()},
             supply=mean(supply, start, stop),
+            shapes=shapes,
+            phase_error=phase_error(time, result, phases, reference_frequency, start, WINDOW_PERIODS),
         ))
-    settle = settling(time, result.vector("v(drive_na)"), reference_frequency, plan.samples[ends[0]],
-                      plan.samples[ends[1]])
+    settle = settling(time, first_drive, reference_frequency, plan.samples[ends[0]], plan.samples[ends[1]])
     return BufferRun(rest=rest, rest_supply=mean(supply, rest_start, rest_stop), drives=drives,
                      settle_ns=settle * 1e9)
 
@@ -116,10 +160,16 @@ def analyse_buffer(result, plan, ends, reference_frequency, references):
 def stand_in(front, references):
     """The ideal sines that stand in for the buffer, as if from a buffer run."""
     phase = 2 * math.pi * np.arange(SHAPE_POINTS) / SHAPE_POINTS
-    drives = [Drive(reference=value, amplitude=front.drive_amplitude(value),
-                    shape=tuple(float(item) for item in front.drive_amplitude(value) * np.cos(phase)),
-                    means=dict(front.bias), supply=None)
-              for value in references]
+    drives = []
+    for value in references:
+        amplitude = front.drive_amplitude(value)
+        shapes = ()
+        if front.phases == 3:
+            shapes = tuple(tuple(float(item) for item in amplitude * np.cos(phase - 2 * math.pi * k / 3))
+                           for k in range(3))
+        drives.append(Drive(reference=value, amplitude=amplitude,
+                            shape=tuple(float(item) for item in amplitude * np.cos(phase)),
+                            means=dict(front.bias), supply=None, shapes=shapes))
     return BufferRun(rest=dict(front.bias), rest_supply=None, drives=drives, settle_ns=None)
 
 
@@ -136,4 +186,4 @@ def buffer_run(corner, kit, front, node_voltage, reference_frequency, references
         raise MeasureError("the buffer run needs at least one reference amplitude")
     deck, plan, ends = buffer_deck(corner, kit, front, node_voltage, reference_frequency, references)
     result = runner.run(runner.Job("buffer", Path(folder), deck))
-    return analyse_buffer(result, plan, ends, reference_frequency, references)
+    return analyse_buffer(result, plan, ends, reference_frequency, references, front.phases)

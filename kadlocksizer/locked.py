@@ -23,6 +23,17 @@ HARMONIC_DEVICES = {
     }
     for side in ("a", "b")
 }
+THREE_PHASE_DEVICES = {
+    side: {
+        f"@m.xinjector_{side}{k}.xm{device}.msky130_fd_pr__{kind}fet_01v8[id]": sign
+        for k in range(3) for device, kind, sign in (("mp", "p", 1), ("mn", "n", -1))
+    }
+    for side in ("a", "b")
+}
+
+
+def harmonic_devices(phases):
+    return THREE_PHASE_DEVICES if phases == 3 else HARMONIC_DEVICES
 
 
 @dataclass(frozen=True)
@@ -68,7 +79,8 @@ def locked_deck(corner, kit, netlist, front, core_current, f0, amplitudes, stage
     segments = [proof.Segment(SETTLE_PERIODS + SPUR_PERIODS, 0.0, 0.0, judged=True) for _ in amplitudes]
     plan = proof.schedule(f0, segments)
     ends = np.cumsum([segment.periods for segment in segments])
-    saves = ["v(stage3_a)", "v(stage3_b)"] + [device for side in HARMONIC_DEVICES.values() for device in side]
+    saves = ["v(stage3_a)", "v(stage3_b)"] + [device for side in harmonic_devices(front.phases).values()
+                                               for device in side]
     deck = measure.render(
         "injected_ring.sp.j2", corner=corner, header=corners_module.header(corner, kit),
         netlist=Path(netlist).resolve(), **front.values(), core_current=f"{core_current:.6g}",
@@ -79,7 +91,7 @@ def locked_deck(corner, kit, netlist, front, core_current, f0, amplitudes, stage
     return deck, plan
 
 
-def analyse_locked(result, plan, f0, amplitudes):
+def analyse_locked(result, plan, f0, amplitudes, phases=1):
     time = result.vector("time")
     proof.check_reference(time, result.vector("v(phase)"), plan.samples)
     errors = proof.phase_error(time, result.vector("v(stage1_a)") - result.vector("v(stage1_b)"), plan.samples)
@@ -96,7 +108,7 @@ def analyse_locked(result, plan, f0, amplitudes):
                                f"its phase drifts {drift:.1f} degrees over the window")
         start = plan.samples[first]
         currents = {}
-        for side, devices in HARMONIC_DEVICES.items():
+        for side, devices in harmonic_devices(phases).items():
             current = sum(sign * result.vector(f"i({device})") for device, sign in devices.items())
             currents[side] = harmonics(time, current, reference, start)
         figures.append(Running(
@@ -112,4 +124,4 @@ def locked(corner, kit, netlist, front, core_current, f0, amplitudes, stage3_loa
     """The ring locked at f0 through the harmonic generator, one segment for each drive amplitude."""
     deck, plan = locked_deck(corner, kit, netlist, front, core_current, f0, amplitudes, stage3_load)
     result = runner.run(runner.Job("locked", Path(folder), deck))
-    return analyse_locked(result, plan, f0, amplitudes)
+    return analyse_locked(result, plan, f0, amplitudes, front.phases)

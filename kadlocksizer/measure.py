@@ -70,6 +70,12 @@ def render(template, **values):
     return TEMPLATES.get_template(template).render(**values)
 
 
+# The harmonic generator's cell on each stage-1 node and the reference buffer's cell, by drive phases.
+# With one phase each node has a clipper with its canceller. With three, each node has three injectors
+# driven 120 degrees apart, and node b's are driven in antiphase to node a's.
+PHASE_CELLS = {1: ("clipper", "ref_buffer"), 3: ("injector", "ref_buffer_three_phase")}
+
+
 @dataclass(frozen=True)
 class FrontEnd:
     """The harmonic generator's schematic netlist and what drives it: the reference buffer's schematic
@@ -82,6 +88,7 @@ class FrontEnd:
     gain: float = 1.0
     bias: dict = None
     stand_in_resistance: float = 0.0
+    phases: int = 1
 
     def netlists(self):
         names = ["clipper_netlist"] + (["buffer_netlist"] if self.buffer_netlist else [])
@@ -91,7 +98,11 @@ class FrontEnd:
 
     def values(self):
         self.netlists()
-        return {"clipper_netlist": Path(self.clipper_netlist).resolve(),
+        if self.phases not in PHASE_CELLS:
+            raise MeasureError(f"the front end has {self.phases} drive phases; the tool knows 1 and 3")
+        harmonic_cell, buffer_cell = PHASE_CELLS[self.phases]
+        return {"phases": self.phases, "harmonic_cell": harmonic_cell, "buffer_cell": buffer_cell,
+                "clipper_netlist": Path(self.clipper_netlist).resolve(),
                 "buffer_netlist": Path(self.buffer_netlist).resolve() if self.buffer_netlist else None,
                 "reference_dc": f"{self.reference_dc:g}", "source_resistance": f"{self.source_resistance:g}",
                 "bias": self.bias or {}, "stand_in_resistance": f"{self.stand_in_resistance:g}"}

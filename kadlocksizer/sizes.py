@@ -32,9 +32,11 @@ CLIPPER_KEYS = {
     "clip.length": "length",
     "mirror.nfet_width": "nfet_width",
     "mirror.pfet_width": "pfet_width",
+    "mirror.fingers": "fingers",
     "cancel.nfet_width": "nfet_width",
     "cancel.pfet_width": "pfet_width",
     "cancel.length": "length",
+    "cancel.fingers": "fingers",
 }
 
 BUFFER_KEYS = {

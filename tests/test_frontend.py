@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kadlocksizer import corners, fourier, frontend, measure, runner
+from kadlocksizer import corners, fourier, frontend, locked, measure, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM = ROOT / "build" / "xschem"
@@ -119,3 +119,96 @@ def test_buffer_takes_the_reference_amplitude_and_the_stand_in_its_gain():
     without = measure.FrontEnd(XSCHEM / "clipper.spice", None, 0.9, 50.0, 1.5)
     assert with_buffer.drive_amplitude(0.4) == 0.4
     assert without.drive_amplitude(0.4) == pytest.approx(0.6)
+
+
+# THREE-PHASE DRIVE
+def three_shapes(amplitude=0.5, errors=(0.0, 0.0, 0.0), points=256):
+    phase = 2 * math.pi * np.arange(points) / points
+    return [amplitude * np.cos(phase - math.radians(120 * k + error)) for k, error in enumerate(errors)]
+
+
+def test_three_ideal_drives_cancel_the_fundamental_and_triple_the_third():
+    voltages = np.linspace(-1, 1, 4001)
+    currents = 1e-3 * voltages**3 + 2e-4 * voltages + 1e-5
+    single = fourier.harmonics(voltages, currents, 0.0, 0.5)
+    summed = fourier.harmonics_of_shapes(voltages, currents, three_shapes())
+    assert summed.i1 < 1e-4 * single.i1
+    assert summed.i3 == pytest.approx(3 * single.i3, rel=1e-3)
+    assert summed.i0 == pytest.approx(3 * single.i0, rel=1e-3)
+
+
+@pytest.mark.parametrize("errors", [(0.0, 10.0, 0.0), (0.0, 0.0, -10.0)])
+def test_a_drive_ten_degrees_off_leaves_the_hand_calculated_fundamental(errors):
+    # Through a straight line the three fundamentals add as phasors, and one of them turned by 10 degrees
+    # leaves 2 sin(5 degrees) of a single drive's fundamental.
+    voltages = np.linspace(-1, 1, 201)
+    summed = fourier.harmonics_of_shapes(voltages, 2e-4 * voltages, three_shapes(errors=errors))
+    assert summed.i1 == pytest.approx(2e-4 * 0.5 * 2 * math.sin(math.radians(5)), rel=1e-3)
+    assert summed.i3 == 0.0
+
+
+def test_three_drives_that_leave_the_sweep_or_hold_a_gap_fail():
+    voltages = np.linspace(-0.4, 0.4, 201)
+    with pytest.raises(fourier.CurveError, match="leave the swept range"):
+        fourier.harmonics_of_shapes(voltages, voltages, three_shapes(0.5))
+    shapes = three_shapes(0.3)
+    shapes[2][7] = np.nan
+    with pytest.raises(fourier.CurveError, match="finite"):
+        fourier.harmonics_of_shapes(voltages, voltages, shapes)
+    with pytest.raises(fourier.CurveError, match="peak"):
+        fourier.harmonics_of_shapes(voltages, voltages, [-shape for shape in three_shapes(0.3)])
+
+
+def drive_record(errors, periods=20):
+    time = np.linspace(0, periods / FREQUENCY, periods * 400 + 1)
+    vectors = {"time": time}
+    for name, ideal in frontend.DRIVE_PHASES[3].items():
+        angle = 2 * math.pi * FREQUENCY * time + math.radians(ideal + errors.get(name, 0.0))
+        vectors[name] = 0.4 + 0.3 * np.cos(angle)
+    return runner.Result("buffer", Path("."), "", vectors)
+
+
+@pytest.mark.parametrize("errors", [{"v(drive_na1)": 3.0, "v(drive_nb2)": -5.0},
+                                    {"v(drive_na1)": -5.0, "v(drive_nb2)": 3.0}])
+def test_phase_error_is_the_largest_of_the_drives(errors):
+    result = drive_record(errors)
+    assert frontend.phase_error(result.vector("time"), result, 3, FREQUENCY, 2 / FREQUENCY, 16) == pytest.approx(5.0, abs=0.01)
+
+
+def test_phase_error_of_a_missing_drive_fails():
+    result = drive_record({})
+    del result.vectors["v(drive_nb1)"]
+    with pytest.raises(runner.SimulationError, match="drive_nb1"):
+        frontend.phase_error(result.vector("time"), result, 3, FREQUENCY, 2 / FREQUENCY, 16)
+
+
+def test_three_phase_stand_in_lags_each_drive_by_120_degrees():
+    bias = {"drive_n": "0.34", "drive_p": "{vdd - 0.34}", "cancel_n": "0.9", "cancel_p": "{vdd - 1.3}"}
+    front = measure.FrontEnd(XSCHEM / "injector.spice", None, 0.9, 50.0, 1.5, bias, 2000.0, 3)
+    drive = frontend.stand_in(front, (0.4,)).drives[0]
+    shapes = drive.node_shapes()
+    assert len(shapes) == 3 and shapes[0] == drive.shape
+    assert [shape[0] for shape in shapes] == pytest.approx([0.6, -0.3, -0.3])
+    assert shapes[1][len(shapes[1]) // 3] == pytest.approx(0.6, abs=0.01)
+
+
+def test_three_phase_decks_hold_three_injectors_on_each_node():
+    bias = {"drive_n": "0.34", "drive_p": "{vdd - 0.34}", "cancel_n": "0.9", "cancel_p": "{vdd - 1.3}"}
+    stand_in = measure.FrontEnd(XSCHEM / "injector.spice", None, 0.9, 50.0, 1.5, bias, 2000.0, 3)
+    deck = measure.render("harmonic_driven.sp.j2", **stand_in.values())
+    for side in ("a", "b"):
+        assert len([line for line in deck.splitlines()
+                    if line.startswith(f"Xinjector_{side}") and line.endswith(f"stage1_{side} injector")]) == 3
+    assert "clipper" not in deck and "sin(v(phase) - 2 * 2.0943951023931953)" in deck
+    buffered = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer.spice", 0.9, 50.0, 1.5, None, 0.0, 3)
+    line = next(line for line in measure.render("harmonic_rest.sp.j2", **buffered.values()).splitlines()
+                if line.startswith("Xbuffer"))
+    assert line.split()[4:7] == ["drive_na0", "drive_pa0", "drive_na1"] and line.endswith("ref_buffer_three_phase")
+    assert len(line.split()) == 17
+    devices = locked.harmonic_devices(3)["b"]
+    assert len(devices) == 6 and "@m.xinjector_b2.xmmn.msky130_fd_pr__nfet_01v8[id]" in devices
+
+
+def test_front_end_with_two_phases_fails():
+    with pytest.raises(measure.MeasureError, match="2 drive phases"):
+        measure.FrontEnd(XSCHEM / "injector.spice", None, phases=2).values()

@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 420 60 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MMN
 W="tcleval($clipper(mirror.nfet_width))"
 L="tcleval($clipper(clip.length))"
-nf=1
+nf="tcleval($clipper(mirror.fingers))"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 420 -360 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -360 0 0 {name=MMP
 W="tcleval($clipper(mirror.pfet_width))"
 L="tcleval($clipper(clip.length))"
-nf=1
+nf="tcleval($clipper(mirror.fingers))"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 620 -360 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 850 60 0 0 {name=MXN
 W="tcleval($clipper(cancel.nfet_width))"
 L="tcleval($clipper(cancel.length))"
-nf=1
+nf="tcleval($clipper(cancel.fingers))"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 870 60 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -360 0 0 {name=MXP
 W="tcleval($clipper(cancel.pfet_width))"
 L="tcleval($clipper(cancel.length))"
-nf=1
+nf="tcleval($clipper(cancel.fingers))"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

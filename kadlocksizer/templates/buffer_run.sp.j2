@@ -14,6 +14,7 @@ Vamplitude amplitude 0 pwl({{ amplitude }})
 
 {% include "harmonic_driven.sp.j2" %}
 
-.save v(phase) v(drive_na) v(drive_pa) v(cancel_na) v(cancel_pa) i(vvdd)
+.save v(phase) i(vvdd){% for vector in saves %} {{ vector }}{% endfor %}
+
 .tran {{ step }} {{ stop }} 0 {{ step }}
 .end

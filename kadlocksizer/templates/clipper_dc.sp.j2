@@ -3,7 +3,8 @@ harmonic generator transfer at {{ corner.name }}
 .include {{ clipper_netlist }}
 
 * SUPPLIES AND HELD INJECTION NODES
-* node takes the clipper with its canceller, bare the clipper with its canceller switched off.
+* node takes the clipper with its canceller, bare the clipper with its canceller switched off, or each
+* takes one injector.
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Vnode node 0 {{ node_voltage }}
@@ -30,13 +31,21 @@ Rsource_p source_p drive_p {{ stand_in_resistance }}
 Rbare_drive_n source_n bare_drive_n {{ stand_in_resistance }}
 Rbare_drive_p source_p bare_drive_p {{ stand_in_resistance }}
 {% endif %}
+{% if phases == 1 %}
 Vmean_cancel_n mean_cancel_n 0 {{ means.cancel_n }}
 Ecancel_n cancel_n mean_cancel_n drive 0 -1
 Vmean_cancel_p mean_cancel_p 0 {{ means.cancel_p }}
 Ecancel_p cancel_p mean_cancel_p drive 0 -1
+{% endif %}
 
+{% if phases == 3 %}
+* An injector has no canceller, so the bare copy is the same cell.
+Xinjector vdd vss drive_n drive_p node injector
+Xbare vdd vss bare_drive_n bare_drive_p bare injector
+{% else %}
 Xclipper vdd vss drive_n drive_p cancel_n cancel_p node clipper
 Xbare vdd vss bare_drive_n bare_drive_p vss vdd bare clipper
+{% endif %}
 
 .save i(Vnode) i(Vbare)
 .dc Vdrive {{ -sweep }} {{ sweep }} {{ step }}

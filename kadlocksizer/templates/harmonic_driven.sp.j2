@@ -1,5 +1,7 @@
 * HARMONIC GENERATOR
-{% if buffer_netlist %}
+{% if phases == 3 %}
+{% include "harmonic_three_phase.sp.j2" %}
+{% elif buffer_netlist %}
 * The reference, a sine about its DC level from its source resistance, drives the reference buffer,
 * which drives both clippers.
 Breference reference 0 v = {{ reference_dc }} + v(amplitude) * sin(v(phase))
@@ -22,5 +24,7 @@ Bcancel_pa cancel_pa 0 v = {{ bias.cancel_p }} - v(signal)
 Bcancel_nb cancel_nb 0 v = {{ bias.cancel_n }} + v(signal)
 Bcancel_pb cancel_pb 0 v = {{ bias.cancel_p }} + v(signal)
 {% endif %}
+{% if phases == 1 %}
 Xclipper_a vdd vss drive_na drive_pa cancel_na cancel_pa stage1_a clipper
 Xclipper_b vdd vss drive_nb drive_pb cancel_nb cancel_pb stage1_b clipper
+{% endif %}

@@ -1,5 +1,7 @@
 * HARMONIC GENERATOR AT REST
-{% if buffer_netlist %}
+{% if phases == 3 %}
+{% include "harmonic_three_phase_rest.sp.j2" %}
+{% elif buffer_netlist %}
 * The reference buffer and both clippers load the stage-1 nodes as in the block, with the reference
 * held at its DC level.
 Vreference reference 0 {{ reference_dc }}
@@ -19,5 +21,7 @@ Vcancel_pa cancel_pa 0 {{ bias.cancel_p }}
 Vcancel_nb cancel_nb 0 {{ bias.cancel_n }}
 Vcancel_pb cancel_pb 0 {{ bias.cancel_p }}
 {% endif %}
+{% if phases == 1 %}
 Xclipper_a vdd vss drive_na drive_pa cancel_na cancel_pa stage1_a clipper
 Xclipper_b vdd vss drive_nb drive_pb cancel_nb cancel_pb stage1_b clipper
+{% endif %}

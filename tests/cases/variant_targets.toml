@@ -18,6 +18,9 @@ tolerance = 0.002
 probes = 6
 
 [drive]
+# Drive phases of the harmonic generator: 1 for a clipper with its canceller on each node, 3 for three
+# injectors on each node driven 120 degrees apart.
+phases = 1
 # The reference is a sine about this DC level from this source resistance.
 reference_dc = 0.9
 source_resistance = 50.0

@@ -40,13 +40,16 @@ length = 0.15
 [clipper.mirror]
 nfet_width = 3.0
 pfet_width = 7.0
+fingers = 2
 
 # Canceller widths solved at tt and 0.60 V of drive for zero net DC and fundamental at the held node, from
-# the tool's DC sweep, and checked there on the drawn widths (0.00 uA and 0.38 uA left).
+# the tool's DC sweep with the two-finger mirrors, and checked there on the drawn widths (0.01 uA and 0.02 uA
+# left).
 [clipper.cancel]
-nfet_width = 1.21
-pfet_width = 3.248
+nfet_width = 1.015
+pfet_width = 2.805
 length = 1.0
+fingers = 1
 
 # REFERENCE BUFFER
 # As the design's, with the clipping devices biased at 0.40 V from vss and vdd. The variant's proof uses

@@ -13,6 +13,8 @@ The front end turns the 400 MHz reference into the injected currents at the two 
 | `cancel_n`, `cancel_p` | input | gates of the canceller's nfet and pfet, the opposite side's drive about their biases |
 | `node` | inout | the stage-1 node |
 
+The mirrors have two fingers that share one drain, which halves the junction that each hangs on the stage-1 node (doc/lock_model.md, The heavier injected node). Candidate A below ran with single-finger mirrors, and design/front_end_limiter.toml keeps them so.
+
 The tool reads this cell's netlist in every deck. In the earlier tool the same devices were drawn by a template, with an ideal 2 kOhm in series with each clipping device. That resistance belongs to what drives the clipper, so it now sits in the stand-in, which puts it in series with each clipping device, or in the buffer as its output impedance.
 
 ## Candidate A: limiting buffer

@@ -49,11 +49,11 @@ In these runs the core node is held by a voltage source at the free-running ring
 - In the locked ring, Adler's picture holds. The ring's own devices keep delivering I_osc, and the injected current, added at a phase angle to it, supplies the extra charge that each node needs to switch earlier or later. The ring's devices therefore draw from the core much as they do when free-running, and the core voltage, fed by a fixed current into its decoupling capacitor, stays where it was.
 - In the opened loop there is no injection. The replay forces every stage to switch at the drive frequency, so the ring's own devices must carry the whole of the faster or slower charging from the fixed core current. The core voltage then falls as the drive frequency rises, which slows every stage, and that adds a phase lag that grows with frequency. It is a property of the measurement, not of the locked ring.
 
-Our runs show both at tt. Under 13 uA of ideal injection the locked ring's core sat at 1.1842 V at f0, 1.1809 V at the last locked step below (-4.38%) and 1.1830 V at the last locked step above (+4.26%), against a free-running mean of 1.1818 V (runs/q_check.md). In the opened loop with the core fed by its current, it moved from 1.2008 V at -4% to 1.1427 V at +4%, -7.3 mV for each 1% of drive frequency (the run with the fault below, on the template clipper of the previous part).
+Our runs show both at tt. Under 13 uA of ideal injection the locked ring's core sat at 1.1773 V at f0, 1.1739 V at the last locked step below (-4.48%) and 1.1761 V at the last locked step above (+4.35%), against a free-running mean of 1.1747 V (runs/q_check.md). In the opened loop with the core fed by its current, it moved from 1.2008 V at -4% to 1.1427 V at +4%, -7.3 mV for each 1% of drive frequency (the run with the fault below, on the template clipper of the previous part).
 
 ### What the earlier definition did
 
-Until this change the core node kept its current source in the opened loop, with an initial condition at the free-running voltage. That gave Q = 4.979 at tt, 3.671 at ss_1v62_125c and 5.000 at ff_1v98_m40c in the tool report of the previous commit. The held core gives 1.258, 1.298 and 1.184 (runs/tool_report.md), so the earlier Q was 2.8 to 4.2 times too high and every predicted band as much too narrow. The tool's first proof missed at five of six edges with those figures, while the harmonic generator's uncancelled fundamental also forced the ring far below f0.
+Until this change the core node kept its current source in the opened loop, with an initial condition at the free-running voltage. That gave Q = 4.979 at tt, 3.671 at ss_1v62_125c and 5.000 at ff_1v98_m40c in the tool report of the previous commit. The held core gave 1.258, 1.298 and 1.184 on the same ring and template clipper, so the earlier Q was 2.8 to 4.2 times too high and every predicted band as much too narrow. The tool's first proof missed at five of six edges with those figures, while the harmonic generator's uncancelled fundamental also forced the ring far below f0.
 
 A deliberate test bug, tests/faults/free_core.patch, puts the current source back. In a copy with it applied, `kadlocksizer q-check` gave Q = 4.975 at tt with the template clipper, and failed. Its predicted band is four times too narrow, so neither edge is reached within the sweep's cap and the check fails as unfinished rather than on the comparison. A Q wrong by a factor of 2 either way is reached within the cap and fails on the comparison.
 
@@ -74,8 +74,8 @@ A step counts as locked when the ring's phase, sampled once per reference period
 | f0 | the `ring_free` testbench run on the same netlist, with the harmonic generator at rest added | tests/test_tool_figures.py | within 1% |
 | I_osc | charge balance at 195 uA: the charge of one rising swing over the swing gives the node's capacitance, and w0 times that and the fundamental of the node voltage gives the current | tests/test_tool_figures.py | within 25% (109.5 uA against 107.8 uA when first run) |
 | Q | three single-pole stages with ideal transconductors, in an AC run and in driven transients, against 3 sqrt(3) / 8 | tests/test_measure.py | within 1% and 2% |
-| Q on the real ring | the lock band under 13 uA of ideal injection at f0, at tt | runs/q_check.md | implied 1.098 against 1.270, a miss (below) |
-| c | the phase of the free-running ring with 10 uA of DC into both stage-1 nodes, sampled once per period of a reference at f0 / 3, at tt | runs/q_check.md | +3.513% against +3.513% predicted |
+| Q on the real ring | the lock band under 13 uA of ideal injection at f0, at tt | runs/q_check.md | implied 1.155 against 1.263, -8.6% (below) |
+| c | the phase of the free-running ring with 10 uA of DC into both stage-1 nodes, sampled once per period of a reference at f0 / 3, at tt | runs/q_check.md | +3.561% against +3.558% predicted |
 | net I0, I1, I3 | curves with a linear path of known slope, where I1 falls by exactly slope times amplitude and I3 and I0 stay as hand-calculated | tests/test_fourier.py | exact |
 | spur | a synthetic record with a 400 MHz tone 20 dB under its carrier, and a record one period short, which must fail | tests/test_locked.py | within 0.01 dB |
 
@@ -105,19 +105,35 @@ With Q doubled the predicted half-width halves, and a cap of 3 times it still re
 
 ## What the proof found
 
-The harmonic generator is now the drawn `clipper` cell, whose devices carry the drain and source areas of the kit's symbols, driven by the ideal stand-in of design/targets.toml. With it the relation holds within 30% at five of six edges of the design and at all six of the variant in tests/cases, at tt, ss_1v62_125c and ff_1v98_m40c. The design misses at ss_1v62_125c below, by 30.6%.
+The harmonic generator is the drawn `clipper` cell, whose devices carry the drain and source areas of the kit's symbols, driven by the ideal stand-in of design/targets.toml. Its mirrors have two fingers that share one drain (below). With it the relation holds within 30% at all six edges of the design and of the variant in tests/cases, at tt, ss_1v62_125c and ff_1v98_m40c.
 
 | Ring | tt below | tt above | ss below | ss above | ff below | ff above |
 |---|---|---|---|---|---|---|
-| design, measured | -8.036% | +7.960% | -3.793% | +6.216% | -12.943% | +15.622% |
-| design, error | 11.2% | 4.6% | 30.6% | 11.1% | 8.2% | 19.4% |
-| variant, measured | -7.496% | +10.070% | -3.247% | +7.398% | -12.164% | +16.546% |
-| variant, error | 1.7% | 7.1% | 7.3% | 10.7% | 9.7% | 1.3% |
+| design, measured | -7.404% | +6.959% | -3.502% | +5.986% | -12.582% | +12.898% |
+| design, error | 7.8% | 1.6% | 29.6% | 15.1% | 1.4% | 29.9% |
+| variant, measured | -7.364% | +8.701% | -3.091% | +7.071% | -13.748% | +14.687% |
+| variant, error | 4.9% | 1.5% | 7.6% | 14.7% | 4.8% | 7.7% |
 
-- The half-widths agree within 1% to 14%. The miss comes from the centre. At ss_1v62_125c the net DC term under drive moves the free-running ring by +2.04%, while the measured band's centre lies at +1.21%, and the lower edge there lies only 2.9% from f0, so 0.8 points of centre are 30% of it. The same corner showed +2.22% against +1.01% with the template clipper of the previous part, where its error stayed at 21.4%.
-- The doubled-Q column misses by 37.7% to 780.8% at every edge of the design.
-- The first proof, with the open core and without the canceller, missed at five of six edges. The proof with the template clipper, whose devices had no junction areas, passed at all twelve edges. Both tables are in the history of runs/proof.md.
+- Two edges of the design pass with almost nothing to spare. At ss_1v62_125c below the centre does most of it: the net DC term under drive moves the free-running ring by +2.18%, while the measured band's centre lies at +1.24%, and the lower edge lies only 3.5% from f0. At ff_1v98_m40c above the predicted half-width of 11.17% falls short of the measured 12.74%, and the predicted centre of -1.24% lies on the other side of a measured +0.16%, which the centre rule does not judge because it is within a tenth of the half-width.
+- The doubled-Q column misses by 29.7% to 1230% at the design's edges. At ss_1v62_125c above it stays just inside the limit, and the patched copy fails at tt below, its first edge.
+- The first proof, with the open core and without the canceller, missed at five of six edges. The proof with the template clipper, whose devices had no junction areas, passed at all twelve edges. The drawn cell with single-finger mirrors missed at ss_1v62_125c below by 30.6%. All three tables are in the history of runs/proof.md.
 
-The Q check also misses with the drawn cell. At tt it gives an implied Q of 1.098 against 1.270 from the opened loop, 13.5% apart (runs/q_check.md). The drain junctions of the clipper's mirrors and canceller add about 5 fF to each stage-1 node, against the node's 22 fF. They raise I_osc from 118.35 uA to 135.06 uA, and the core current for 1.2 GHz from 206.2 uA to 219.9 uA, while the band under 13 uA of ideal injection narrows only from 4.50% to 4.38%. With the drain and source areas stripped from a copy of the clipper's netlist, the same check gives 1.220 against 1.258 again. With a plain 5 fF capacitor on each stage-1 node in their place it gives 1.073 against 1.274, 15.8% apart, with I_osc up 21% and the band 6% narrower. So it is the added capacitance at the injected node, not the junctions' nonlinearity, and the relation with I_osc as the channel current at that node does not follow it. With 5 fF on every node of both rings instead, the check gives 1.255 against 1.275, 1.5% apart, with I_osc up 29% and the band 25% narrower. The relation therefore holds for a ring loaded evenly and misses for one whose injected node is heavier than the others, and the definition of I_osc or of Q has to account for that. One reading, not yet tested, is that a switching ring moves an edge by the injected charge over the device current at the node's crossing, and that this current grows less with the node's capacitance than the fundamental does. A trial of the opened loop whose replay kept each edge's own duration instead of scaling it with the period, run from a script outside the repository that was not kept, gave Q = 1.48 with and without the 5 fF, so the replay's time scaling does not explain it. The ring devices' current at the node's mid-swing crossing grows by 14% with the 5 fF, against 5% for the I_osc that the band implies, so that reading alone does not explain it either. Both misses are listed in signoff/pending, and while the clean proof and the clean Q check fail, the faults planted in them cannot be told from them.
+### The heavier injected node
 
-These figures come from `kadlocksizer proof --workers 5 --keep-going`, `make proof-variant` and `make q-check`, whose tables are runs/proof.md, runs/variant/proof.md and runs/q_check.md. The stripped run was `kadlocksizer q-check --clipper-netlist build/nojunction/clipper.spice`, with that netlist made from build/xschem/clipper.spice by deleting its ad, as, pd, ps, nrd and nrs parameters with sed, and the capacitor run the same with `Cextra node vss 5f` added inside that copy's subcircuit (build/lincap/clipper.spice). The evenly loaded run added 5 fF from each stage-2 and stage-3 node to vss inside a copy of the ring's netlist (build/allcap/ring.spice, given with `--netlist`) and used the same clipper copy.
+The Q check with the drawn cell of single-finger mirrors gave an implied Q of 1.098 against 1.270 from the opened loop at tt, 13.5% apart, a miss. The drain junctions of the clipper's mirrors and canceller added about 5 fF to each stage-1 node, against the node's 22 fF. They raised I_osc from 118.35 uA to 135.06 uA and the core current for 1.2 GHz from 206.2 uA to 219.9 uA, while the band under 13 uA of ideal injection narrowed only from 4.50% to 4.38%. We ran the check on copies of the netlists to find where the relation breaks.
+
+| Case, at tt | Implied Q | Opened-loop Q | Apart |
+|---|---|---|---|
+| clipper's drain and source areas stripped | 1.220 | 1.258 | -3.0% |
+| single-finger clipper as drawn | 1.098 | 1.270 | -13.5% |
+| stripped clipper and a plain 5 fF on each stage-1 node | 1.073 | 1.274 | -15.8% |
+| stripped clipper and 5 fF on each stage-2 and stage-3 node as well | 1.255 | 1.275 | -1.5% |
+| stripped clipper and 5 fF on each stage-2 node only | 1.321 | 1.280 | +3.2% |
+| mirrors and canceller with two fingers | 1.188 | 1.263 | -5.9% |
+| the design, two-finger mirrors and the canceller re-solved | 1.155 | 1.263 | -8.6% |
+
+The relation misses when the injected node is heavier than the others, and it holds when the ring is loaded evenly or when a node other than the injected one is heavier. The opened loop's Q therefore follows an uneven ring, and what fails is I_osc as the channel current at a heavier injected node, which grows with that node's capacitance while the band barely moves. We have no definition from theory yet that follows it. Two readings were tried and dropped. A replay of the opened loop that kept each edge's own duration, from a script outside the repository that was not kept, gave Q = 1.48 with and without the 5 fF. The ring devices' current at the node's mid-swing crossing grew by 14% with the 5 fF, against 5% for the I_osc that the band implies. A third trial, the channel current that the stage-1 devices deliver into their node held at its mean voltage while their gates replay the free-running waveforms, came out 2.5 to 2.7 times the I_osc that the band implies, and its ratio to it still moved by 9% across the cases above.
+
+The design therefore keeps the stage-1 node light. The mirrors of the harmonic generator have two fingers that share one drain, which halves the junction that each hangs on the node, and the canceller's widths were solved again for a null at the held node with them. That is good practice on the ring's fastest node in any case, and it brought the check to -8.6%, inside the 10% limit but not far from it. The weakness of the relation stays listed in signoff/pending (`kadlocksizer:tool:heavy_injected_node`), since a harmonic generator that loads the node more would bring the miss back.
+
+These figures come from `kadlocksizer proof --workers 3 --keep-going`, `make proof-variant` and `make q-check`, whose tables are runs/proof.md, runs/variant/proof.md and runs/q_check.md. The cases of the table were run with `kadlocksizer q-check` on copies made in build/. The stripped clipper had its ad, as, pd, ps, nrd and nrs parameters deleted with sed (`--clipper-netlist build/nojunction/clipper.spice`). The 5 fF capacitors were added with `Cextra` lines inside the copy's clipper subcircuit (build/lincap/clipper.spice) or inside a copy of the ring's subcircuit from each stage-2 and stage-3 node (build/allcap/ring.spice) or from each stage-2 node (build/s2cap/ring.spice) to vss, given with `--netlist`. The two-finger trial set nf=2 on the four devices of a copy of the single-finger clipper (build/fingers/clipper.spice). The held-node trial was a script outside the repository that replayed the saved free-running waveforms of the first four cases.

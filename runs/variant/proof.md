@@ -6,18 +6,18 @@ The doubled-Q column compares the same measured edge with a prediction that uses
 
 | Corner | Edge | Predicted | Measured | Bracket | Error | Doubled-Q error | Runs | Verdict | Note |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | below | -7.629 | -7.496 | -7.362 to -7.629 | 1.7 | 122.4 | 4 | pass |  |
-| tt | above | +9.404 | +10.070 | +9.937 to +10.203 | 7.1 | 95.7 | 4 | pass |  |
-| ss_1v62_125c | below | -3.027 | -3.247 | -3.203 to -3.292 | 7.3 | 1526.9 | 5 | pass |  |
-| ss_1v62_125c | above | +8.281 | +7.398 | +7.221 to +7.575 | 10.7 | 35.6 | 3 | pass |  |
-| ff_1v98_m40c | below | -11.092 | -12.164 | -11.949 to -12.378 | 9.7 | 187.1 | 4 | pass |  |
-| ff_1v98_m40c | above | +16.331 | +16.546 | +16.331 to +16.760 | 1.3 | 74.6 | 4 | pass |  |
+| tt | below | -7.746 | -7.364 | -7.236 to -7.491 | 4.9 | 100.9 | 4 | pass |  |
+| tt | above | +8.574 | +8.701 | +8.574 to +8.829 | 1.5 | 93.6 | 4 | pass |  |
+| ss_1v62_125c | below | -2.872 | -3.091 | -3.047 to -3.134 | 7.6 | 3696.7 | 5 | pass |  |
+| ss_1v62_125c | above | +8.292 | +7.071 | +6.896 to +7.245 | 14.7 | 28.5 | 3 | pass |  |
+| ff_1v98_m40c | below | -13.121 | -13.748 | -13.539 to -13.957 | 4.8 | 113.8 | 4 | pass |  |
+| ff_1v98_m40c | above | +13.641 | +14.687 | +14.477 to +14.896 | 7.7 | 111.3 | 4 | pass |  |
 
 Where the measured centre lies more than a tenth of the measured half-width from f0, the predicted
 centre must lie on the same side.
 
 | Corner | Measured centre | Measured half-width | Predicted centre | Predicted half-width | Verdict |
 |---|---|---|---|---|---|
-| tt | +1.287 | 8.783 | +0.888 | 8.516 | pass |
-| ss_1v62_125c | +2.075 | 5.323 | +2.627 | 5.654 | pass |
-| ff_1v98_m40c | +2.191 | 14.355 | +2.619 | 13.712 | pass |
+| tt | +0.669 | 8.033 | +0.414 | 8.160 | within a tenth of the half-width |
+| ss_1v62_125c | +1.990 | 5.081 | +2.710 | 5.582 | pass |
+| ff_1v98_m40c | +0.469 | 14.217 | +0.260 | 13.381 | within a tenth of the half-width |
