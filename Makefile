@@ -8,7 +8,7 @@ CELLS := ring
 SCHEMATICS := ring clipper injector ref_buffer
 NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice)
 
-.PHONY: all views schematics layouts signoff test report proof proof-variant q-check front-end relation clean
+.PHONY: all views schematics layouts signoff test report proof proof-variant q-check front-end front-end-three-phase relation clean
 .PRECIOUS: build/layout/%.tcl
 
 all: signoff
@@ -85,6 +85,23 @@ front-end: $(SCHEMATICS:%=build/front_end/%.spice) $(VENV)/.installed
 	$(PY) -m kadlocksizer evaluate --netlist build/front_end/ring.spice \
 		--clipper-netlist build/front_end/clipper.spice --buffer-netlist build/front_end/ref_buffer.spice \
 		--work build/front_end/tool --out runs/front_end
+
+THREE_PHASE := design/front_end_three_phase.toml
+THREE_PHASE_SCHEMATICS := ring injector ref_buffer_three_phase
+
+build/front_end_three_phase/sizes.tcl: $(THREE_PHASE) kadlocksizer/sizes.py $(VENV)/.installed
+	$(PY) -m kadlocksizer sizes-tcl --sizes $(THREE_PHASE) --out $@
+
+build/front_end_three_phase/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/front_end_three_phase/sizes.tcl
+	$(call netlist,build/front_end_three_phase/sizes.tcl)
+
+build/front_end_three_phase/ref_buffer_three_phase.spice: xschem/phase_driver.sch xschem/phase_driver.sym
+
+front-end-three-phase: $(THREE_PHASE_SCHEMATICS:%=build/front_end_three_phase/%.spice) $(VENV)/.installed
+	$(PY) -m kadlocksizer evaluate --targets design/front_end_three_phase_targets.toml \
+		--netlist build/front_end_three_phase/ring.spice --clipper-netlist build/front_end_three_phase/injector.spice \
+		--buffer-netlist build/front_end_three_phase/ref_buffer_three_phase.spice \
+		--work build/front_end_three_phase/tool --out runs/front_end_three_phase
 
 # SIGN-OFF
 signoff: views

@@ -64,7 +64,37 @@ BUFFER_KEYS = {
     "bias.cancel_p_bottom": "resistor",
 }
 
-KEYS = {"ring": RING_KEYS, "clipper": CLIPPER_KEYS, "buffer": BUFFER_KEYS}
+THREE_PHASE_KEYS = {
+    "length": "length",
+    "input.cap_side": "side",
+    "input.feedback_length": "resistor",
+    "gain.nfet_width": "nfet_width",
+    "gain.pfet_width": "pfet_width",
+    "splitter.nfet_width": "nfet_width",
+    "splitter.pfet_width": "pfet_width",
+    "inverter.nfet_width": "nfet_width",
+    "inverter.pfet_width": "pfet_width",
+    "keeper.nfet_width": "nfet_width",
+    "keeper.pfet_width": "pfet_width",
+    "allpass.cap_side": "side",
+    "allpass.short_length": "resistor",
+    "allpass.middle_length": "resistor",
+    "allpass.long_length": "resistor",
+    "limiter.nfet_width": "nfet_width",
+    "limiter.pfet_width": "pfet_width",
+    "switch.nfet_width": "nfet_width",
+    "switch.nfet_length": "length",
+    "switch.pfet_width": "pfet_width",
+    "switch.pfet_length": "length",
+    "bias.nfet_width": "nfet_width",
+    "bias.nfet_length": "length",
+    "bias.pfet_width": "pfet_width",
+    "bias.pfet_length": "length",
+}
+
+KEYS = {"ring": RING_KEYS, "clipper": CLIPPER_KEYS}
+# A sizes file holds the reference buffer of the front end that it draws, or none.
+OPTIONAL_KEYS = {"buffer": BUFFER_KEYS, "three_phase": THREE_PHASE_KEYS}
 
 
 class SizeError(ToolError):
@@ -111,7 +141,9 @@ def load(path, kit="sky130A"):
     where = str(path)
     table = read_toml(path, "sizes file", SizeError)
     sizes = {}
-    for cell, keys in KEYS.items():
+    cells = dict(KEYS)
+    cells.update({cell: keys for cell, keys in OPTIONAL_KEYS.items() if cell in table})
+    for cell, keys in cells.items():
         values = sizes[cell] = {}
         for key, kind in keys.items():
             values[key] = _check(_lookup(table, f"{cell}.{key}", where), f"{cell}.{key}", kind, rules, where)

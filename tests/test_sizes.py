@@ -73,3 +73,26 @@ def test_command_fails_with_message(tmp_path, capsys):
     assert status != 0
     assert "nokit" in capsys.readouterr().err
     assert not (tmp_path / "s.tcl").exists()
+
+
+THREE_PHASE = ROOT / "design" / "front_end_three_phase.toml"
+
+
+def test_each_sizes_file_holds_the_buffer_that_it_draws():
+    design = sizes.load(DESIGN)
+    assert "buffer" in design and "three_phase" not in design
+    three_phase = sizes.load(THREE_PHASE)
+    assert "three_phase" in three_phase and "buffer" not in three_phase
+    assert set(three_phase["three_phase"]) == set(sizes.THREE_PHASE_KEYS)
+
+
+def test_missing_key_of_an_optional_cell_is_named(edited):
+    path = edited(THREE_PHASE, r"^long_length = 25\.0\n", "")
+    with pytest.raises(sizes.SizeError, match=r"three_phase\.allpass\.long_length"):
+        sizes.load(path)
+
+
+def test_switch_just_below_minimum_width_fails(edited):
+    path = edited(THREE_PHASE, r"^(\[three_phase\.switch\]\nnfet_width = )0\.42", r"\g<1>0.41")
+    with pytest.raises(sizes.SizeError, match=r"three_phase\.switch\.nfet_width.*minimum"):
+        sizes.load(path)
