@@ -58,6 +58,10 @@ def command_evaluate(args):
     shortfalls = [report.corner for report in reports if report.shortfall > 0]
     if shortfalls:
         _say(f"kadlocksizer: the predicted band falls short of the margin at {', '.join(shortfalls)}")
+    unlocked = [f"{report.corner} at {run.amplitude:g} V" for report in reports for run in report.running
+                if not run.locked]
+    if unlocked:
+        _say(f"kadlocksizer: the ring does not lock at f0 through the harmonic generator at {', '.join(unlocked)}")
 
 
 def command_proof(args):

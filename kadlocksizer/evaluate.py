@@ -102,6 +102,11 @@ def references(corner, targets):
     return own, targets["drive.smallest_reference"], targets["drive.largest_reference"]
 
 
+# Half-range of the DC sweep about each input's mean, in volts. A three-phase buffer switches the clipping
+# devices' currents, so their inputs swing further from their means than under a sine.
+SWEEP = {1: 0.9, 3: 1.4}
+
+
 def ratio(harmonics):
     """I3/I1, infinite where a three-phase drive leaves no fundamental at the held node."""
     return harmonics.ratio if harmonics.i1 else math.inf
@@ -142,7 +147,8 @@ def evaluate_corner(corner, targets, front, netlist, folder, say):
         key = tuple(sorted(means.items()))
         if key not in transfers:
             transfers[key] = measure.clipper_curve(corner, kit, front, free.stage1_voltage, means,
-                                                   folder / f"clipper{len(transfers) + 1}")
+                                                   folder / f"clipper{len(transfers) + 1}",
+                                                   sweep=SWEEP[front.phases])
         return transfers[key]
 
     harmonics = {}
@@ -151,8 +157,10 @@ def evaluate_corner(corner, targets, front, netlist, folder, say):
         transfer = transfer_at(drive.means)
         source = f"{corner.name} harmonic generator at {value:g} V of reference"
         if front.phases == 3:
-            harmonics[value] = tuple(fourier.harmonics_of_shapes(transfer.drive, curve, drive.node_shapes(), source)
-                                     for curve in (transfer.net, transfer.bare))
+            nfet_half, pfet_half = transfer.halves
+            both = fourier.harmonics_of_shapes(transfer.drive, nfet_half, drive.node_shapes(), source,
+                                               pairs=[(pfet_half, drive.node_pfet_shapes())])
+            harmonics[value] = (both, both)
         else:
             harmonics[value] = tuple(fourier.harmonics_of_shape(transfer.drive, curve, drive.shape, source)
                                      for curve in (transfer.net, transfer.bare))
@@ -173,8 +181,8 @@ def evaluate_corner(corner, targets, front, netlist, folder, say):
 
     running = locked.locked(corner, kit, netlist, front, free.core_current, free.f0, (small, large), load,
                             folder / "locked")
-    say(f"{corner.name}: spur {running[0].spur_dbc:.1f} dBc at the smallest reference, "
-        f"{running[1].spur_dbc:.1f} dBc at the largest")
+    say(f"{corner.name}: spur {running[0].spur_text()} at the smallest reference, "
+        f"{running[1].spur_text()} at the largest")
 
     band = lockrange.predicted_band(abs(smallest.i3), free.i_osc, free.f0, loop.q, frequency)
     residual = targets["margin.residual"]
@@ -247,7 +255,8 @@ for index, label in enumerate(("smallest", "largest")):
         (f"running_{label}_i3_ua", "{:.2f} / {:.2f}", lambda r, i=index: (r.running[i].i3["a"] * 1e6,
                                                                             r.running[i].i3["b"] * 1e6)),
         (f"running_{label}_i1_over_i_osc", "{:.3f}", lambda r, i=index: max(r.running[i].i1.values()) / r.i_osc),
-        (f"spur_{label}_drive_dbc", "{:.2f}", lambda r, i=index: r.running[i].spur_dbc),
+        (f"spur_{label}_drive_dbc", "{:.2f}", lambda r, i=index: r.running[i].spur_dbc if r.running[i].locked
+         else f"not locked, {r.running[i].drift:.0f} degrees"),
     ]
 COLUMNS += [
     ("centre_offset_pct", "{:+.3f}", lambda r: r.centre_shift * 100),
@@ -262,6 +271,8 @@ COLUMNS += [
 def cell(form, value):
     if value is None:
         return "stand-in"
+    if isinstance(value, str):
+        return value
     return form.format(*value) if isinstance(value, tuple) else form.format(value)
 
 

@@ -93,20 +93,27 @@ def harmonics_of_shape(voltages, currents, shape, source="transfer curve"):
     return result
 
 
-def harmonics_of_shapes(voltages, currents, shapes, source="transfer curve"):
+def harmonics_of_shapes(voltages, currents, shapes, source="transfer curve", pairs=()):
     """I0, I1 and I3 of the sum of i(v_k(t)) over the drives v_k of one node's injectors, each sampled over
-    one period on the first drive's time axis from the peak of that drive's fundamental. The sum's phase is
-    free, so I1 is a magnitude and I3 a magnitude with the sign of its cosine part."""
-    voltages, currents = check_curve(voltages, currents, source)
+    one period on the first drive's time axis from the peak of that drive's fundamental. Each of pairs adds
+    a further curve with its own drives, as the pfet half of an injector driven apart from its nfet half.
+    The sum's phase is free, so I1 is a magnitude and I3 a magnitude with the sign of its cosine part."""
+    terms = [(currents, shapes)] + list(pairs)
+    current = 0.0
+    for curve, drives in terms:
+        sweep, curve = check_curve(voltages, curve, source)
+        drives = np.asarray(drives, dtype=float)
+        if drives.ndim != 2 or drives.shape[1] < 16 or not np.all(np.isfinite(drives)):
+            raise CurveError(f"{source}: each drive waveform needs at least 16 finite samples of one period")
+        if drives.shape[1] != np.shape(shapes)[1]:
+            raise CurveError(f"{source}: the drive waveforms differ in length")
+        reach = 1e-9 * max(1.0, float(np.max(np.abs(drives))))
+        if drives.min() < sweep[0] - reach or drives.max() > sweep[-1] + reach:
+            raise CurveError(f"{source}: the drives from {drives.min():g} V to {drives.max():g} V leave the swept "
+                             f"range {sweep[0]:g} V to {sweep[-1]:g} V")
+        current = current + sum(np.interp(np.clip(drive, sweep[0], sweep[-1]), sweep, curve) for drive in drives)
     shapes = np.asarray(shapes, dtype=float)
-    if shapes.ndim != 2 or shapes.shape[1] < 16 or not np.all(np.isfinite(shapes)):
-        raise CurveError(f"{source}: each drive waveform needs at least 16 finite samples of one period")
-    reach = 1e-9 * max(1.0, float(np.max(np.abs(shapes))))
-    if shapes.min() < voltages[0] - reach or shapes.max() > voltages[-1] + reach:
-        raise CurveError(f"{source}: the drives from {shapes.min():g} V to {shapes.max():g} V leave the swept range "
-                         f"{voltages[0]:g} V to {voltages[-1]:g} V")
     phase = 2 * math.pi * np.arange(shapes.shape[1]) / shapes.shape[1]
-    current = sum(np.interp(np.clip(shape, voltages[0], voltages[-1]), voltages, currents) for shape in shapes)
     amplitude = float(2 * np.mean(shapes[0] * np.cos(phase)))
     if amplitude <= 0:
         raise CurveError(f"{source}: the first drive waveform does not start at the peak of its fundamental")

@@ -41,10 +41,15 @@ class Drive:
     supply: float
     shapes: tuple = ()
     phase_error: float = 0.0
+    pfet_shapes: tuple = ()
 
     def node_shapes(self):
         """The drive of each of one node's injectors over one period, on the first drive's time axis."""
         return self.shapes or (self.shape,)
+
+    def node_pfet_shapes(self):
+        """The drive of each injector's pfet clipping device, on the same axis, where it has one of its own."""
+        return self.pfet_shapes or self.node_shapes()
 
 
 @dataclass(frozen=True)
@@ -138,10 +143,11 @@ def analyse_buffer(result, plan, ends, reference_frequency, references, phases=1
     drives = []
     for reference, (first, last) in zip(references, plan.windows):
         start, stop = plan.samples[first], plan.samples[last]
-        shapes = ()
+        shapes = pfet_shapes = ()
         if phases == 3:
-            shapes = tuple(shape_of(time, result.vector(f"v(drive_na{k})"), reference_frequency, start,
-                                    WINDOW_PERIODS, first_drive) for k in range(3))
+            shapes, pfet_shapes = (tuple(shape_of(time, result.vector(f"v(drive_{kind}a{k})"), reference_frequency,
+                                                  start, WINDOW_PERIODS, first_drive) for k in range(3))
+                                   for kind in ("n", "p"))
         drives.append(Drive(
             reference=reference,
             amplitude=float(abs(measure.coherent_spectrum(time, first_drive, reference_frequency,
@@ -150,6 +156,7 @@ def analyse_buffer(result, plan, ends, reference_frequency, references, phases=1
             means={key: mean(result.vector(name), start, stop) for key, name in nodes.items()},
             supply=mean(supply, start, stop),
             shapes=shapes,
+            pfet_shapes=pfet_shapes,
             phase_error=phase_error(time, result, phases, reference_frequency, start, WINDOW_PERIODS),
         ))
     settle = settling(time, first_drive, reference_frequency, plan.samples[ends[0]], plan.samples[ends[1]])

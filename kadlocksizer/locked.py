@@ -38,7 +38,8 @@ def harmonic_devices(phases):
 
 @dataclass(frozen=True)
 class Running:
-    """The harmonic generator's net currents into each stage-1 node of the locked ring, and the spur."""
+    """The harmonic generator's net currents into each stage-1 node of the locked ring, and the spur. A ring
+    that does not lock at f0 has no spur, and its currents are those of the drifting ring."""
 
     amplitude: float
     drift: float
@@ -46,6 +47,13 @@ class Running:
     i0: dict
     i1: dict
     i3: dict
+
+    @property
+    def locked(self):
+        return self.drift < proof.LOCK_DRIFT_DEGREES
+
+    def spur_text(self):
+        return f"{self.spur_dbc:.1f} dBc" if self.locked else f"not locked, {self.drift:.0f} degrees of drift"
 
 
 # COHERENT SPECTRUM
@@ -103,16 +111,14 @@ def analyse_locked(result, plan, f0, amplitudes, phases=1):
         if np.any(np.isnan(window)):
             raise MeasureError(f"{result.folder}: the ring's phase is unknown in the window at {amplitude:g} V")
         drift = float(np.ptp(window))
-        if drift >= proof.LOCK_DRIFT_DEGREES:
-            raise MeasureError(f"{result.folder}: the ring is not locked at f0 with {amplitude:g} V of drive; "
-                               f"its phase drifts {drift:.1f} degrees over the window")
         start = plan.samples[first]
         currents = {}
         for side, devices in harmonic_devices(phases).items():
             current = sum(sign * result.vector(f"i({device})") for device, sign in devices.items())
             currents[side] = harmonics(time, current, reference, start)
         figures.append(Running(
-            amplitude=amplitude, drift=drift, spur_dbc=spur_dbc(time, output, reference, start),
+            amplitude=amplitude, drift=drift,
+            spur_dbc=spur_dbc(time, output, reference, start) if drift < proof.LOCK_DRIFT_DEGREES else None,
             i0={side: value[0] for side, value in currents.items()},
             i1={side: value[1] for side, value in currents.items()},
             i3={side: value[2] for side, value in currents.items()},

@@ -359,17 +359,22 @@ def clipper_deck(corner, kit, front, node_voltage, means, sweep, step):
 @dataclass(frozen=True)
 class Transfer:
     """Current into a held stage-1 node against the drive, of the clipper with its canceller (net) and with
-    its canceller switched off (bare)."""
+    its canceller switched off (bare). An injector has no canceller, and its nfet and pfet halves are swept
+    apart (halves), because a buffer drives them with waveforms of their own."""
 
     drive: np.ndarray
     net: np.ndarray
     bare: np.ndarray
+    halves: tuple = ()
 
 
 def clipper_curve(corner, kit, front, node_voltage, means, folder, sweep=0.9, step=0.002):
     """The transfer with each input of the clipper at its mean in the buffer's run."""
     deck = clipper_deck(corner, kit, front, node_voltage, means, sweep, step)
     result = runner.run(runner.Job("clipper_dc", Path(folder), deck))
-    return Transfer(drive=np.asarray(result.vector("v(v-sweep)"), dtype=float),
-                    net=np.asarray(result.vector("i(vnode)"), dtype=float),
-                    bare=np.asarray(result.vector("i(vbare)"), dtype=float))
+    drive = np.asarray(result.vector("v(v-sweep)"), dtype=float)
+    first = np.asarray(result.vector("i(vnode)"), dtype=float)
+    second = np.asarray(result.vector("i(vbare)"), dtype=float)
+    if front.phases == 3:
+        return Transfer(drive=drive, net=first + second, bare=first + second, halves=(first, second))
+    return Transfer(drive=drive, net=first, bare=second)

@@ -212,3 +212,20 @@ def test_three_phase_decks_hold_three_injectors_on_each_node():
 def test_front_end_with_two_phases_fails():
     with pytest.raises(measure.MeasureError, match="2 drive phases"):
         measure.FrontEnd(XSCHEM / "injector.spice", None, phases=2).values()
+
+
+def test_a_pfet_half_with_drives_of_its_own_adds_to_the_nfet_half():
+    voltages = np.linspace(-1, 1, 2001)
+    nfet = np.where(voltages > 0.2, 1e-4 * (voltages - 0.2), 0.0)
+    pfet = np.where(voltages > 0.1, 2e-4 * (voltages - 0.1), 0.0)
+    together = fourier.harmonics_of_shapes(voltages, nfet + pfet, three_shapes())
+    apart = fourier.harmonics_of_shapes(voltages, nfet, three_shapes(), pairs=[(pfet, three_shapes())])
+    for name in ("i0", "i1", "i3"):
+        assert getattr(apart, name) == pytest.approx(getattr(together, name), rel=1e-9, abs=1e-15)
+    # The pfet half driven in antiphase turns its own third harmonic over.
+    inverted = fourier.harmonics_of_shapes(voltages, nfet, three_shapes(), pairs=[(pfet, [-s for s in three_shapes()])])
+    alone = fourier.harmonics_of_shapes(voltages, nfet, three_shapes())
+    pfet_alone = fourier.harmonics_of_shapes(voltages, pfet, three_shapes())
+    assert inverted.i3 == pytest.approx(alone.i3 - pfet_alone.i3, rel=1e-6)
+    with pytest.raises(fourier.CurveError, match="differ in length"):
+        fourier.harmonics_of_shapes(voltages, nfet, three_shapes(), pairs=[(pfet, three_shapes(points=128))])

@@ -65,3 +65,11 @@ def test_amplitude_steps_hold_each_value_to_its_boundary():
     pairs = np.array(text.split(), dtype=float).reshape(-1, 2)
     assert pairs[:, 1].tolist() == [0.54, 0.54, 0.66]
     assert pairs[1, 0] == pytest.approx(100e-9) and pairs[2, 0] > pairs[1, 0]
+
+
+@pytest.mark.parametrize("drift, locked_now", [(9.99, True), (10.0, False)])
+def test_a_ring_that_drifts_ten_degrees_has_no_spur(drift, locked_now):
+    run = locked.Running(amplitude=0.36, drift=drift, spur_dbc=-30.0 if locked_now else None,
+                         i0={"a": 0.0, "b": 0.0}, i1={"a": 0.0, "b": 0.0}, i3={"a": 0.0, "b": 0.0})
+    assert run.locked is locked_now
+    assert run.spur_text() == ("-30.0 dBc" if locked_now else "not locked, 10 degrees of drift")

@@ -22,16 +22,25 @@ def test_tcl_arrays_carry_every_size():
         assert f"  {key} " in text
 
 
-def test_missing_key_is_named(edited):
-    path = edited(DESIGN, r"^pfet_width = 4\.8\n", "")
-    with pytest.raises(sizes.SizeError, match=r"ring\.inverter\.pfet_width"):
-        sizes.load(path)
+THREE_PHASE = ROOT / "design" / "front_end_three_phase.toml"
 
 
-def test_width_just_below_minimum_fails(edited):
-    path = edited(DESIGN, r"^(\[ring\.hold\]\nnfet_width = )1\.0", r"\g<1>0.41")
-    with pytest.raises(sizes.SizeError, match=r"ring\.hold\.nfet_width.*minimum"):
-        sizes.load(path)
+@pytest.mark.parametrize("source, pattern, key", [
+    (DESIGN, r"^pfet_width = 4\.8\n", r"ring\.inverter\.pfet_width"),
+    (THREE_PHASE, r"^long_length = 25\.0\n", r"three_phase\.allpass\.long_length"),
+])
+def test_missing_key_is_named(edited, source, pattern, key):
+    with pytest.raises(sizes.SizeError, match=key):
+        sizes.load(edited(source, pattern, ""))
+
+
+@pytest.mark.parametrize("source, pattern, key", [
+    (DESIGN, r"^(\[ring\.hold\]\nnfet_width = )1\.0", r"ring\.hold\.nfet_width"),
+    (THREE_PHASE, r"^(\[three_phase\.switch\]\nnfet_width = )0\.42", r"three_phase\.switch\.nfet_width"),
+])
+def test_width_just_below_minimum_fails(edited, source, pattern, key):
+    with pytest.raises(sizes.SizeError, match=key + ".*minimum"):
+        sizes.load(edited(source, pattern, r"\g<1>0.41"))
 
 
 def test_width_at_minimum_passes(edited):
@@ -75,8 +84,6 @@ def test_command_fails_with_message(tmp_path, capsys):
     assert not (tmp_path / "s.tcl").exists()
 
 
-THREE_PHASE = ROOT / "design" / "front_end_three_phase.toml"
-
 
 def test_each_sizes_file_holds_the_buffer_that_it_draws():
     design = sizes.load(DESIGN)
@@ -84,15 +91,3 @@ def test_each_sizes_file_holds_the_buffer_that_it_draws():
     three_phase = sizes.load(THREE_PHASE)
     assert "three_phase" in three_phase and "buffer" not in three_phase
     assert set(three_phase["three_phase"]) == set(sizes.THREE_PHASE_KEYS)
-
-
-def test_missing_key_of_an_optional_cell_is_named(edited):
-    path = edited(THREE_PHASE, r"^long_length = 25\.0\n", "")
-    with pytest.raises(sizes.SizeError, match=r"three_phase\.allpass\.long_length"):
-        sizes.load(path)
-
-
-def test_switch_just_below_minimum_width_fails(edited):
-    path = edited(THREE_PHASE, r"^(\[three_phase\.switch\]\nnfet_width = )0\.42", r"\g<1>0.41")
-    with pytest.raises(sizes.SizeError, match=r"three_phase\.switch\.nfet_width.*minimum"):
-        sizes.load(path)

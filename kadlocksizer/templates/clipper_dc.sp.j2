@@ -3,8 +3,7 @@ harmonic generator transfer at {{ corner.name }}
 .include {{ clipper_netlist }}
 
 * SUPPLIES AND HELD INJECTION NODES
-* node takes the clipper with its canceller, bare the clipper with its canceller switched off, or each
-* takes one injector.
+* node takes the clipper with its canceller, bare the clipper with its canceller switched off.
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Vnode node 0 {{ node_voltage }}
@@ -39,9 +38,10 @@ Ecancel_p cancel_p mean_cancel_p drive 0 -1
 {% endif %}
 
 {% if phases == 3 %}
-* An injector has no canceller, so the bare copy is the same cell.
-Xinjector vdd vss drive_n drive_p node injector
-Xbare vdd vss bare_drive_n bare_drive_p bare injector
+* An injector has no canceller, and its halves are swept apart: node takes the nfet half with the pfet
+* clipping device held off, bare the pfet half with the nfet clipping device held off.
+Xinjector vdd vss drive_n vdd node injector
+Xbare vdd vss vss bare_drive_p bare injector
 {% else %}
 Xclipper vdd vss drive_n drive_p cancel_n cancel_p node clipper
 Xbare vdd vss bare_drive_n bare_drive_p vss vdd bare clipper
