@@ -13,7 +13,7 @@ make          # Python environment, schematic netlists, layouts, then signoff ru
 make test     # unit tests, then the same sign-off
 ```
 
-`make test` took about 13 minutes on 8 cores (runs/ci_time.md), most of it in signoff's faults check and the pytest suite.
+`make test` took about 12 minutes on 8 cores (runs/ci_time.md), most of it in signoff's faults check and the pytest suite.
 
 `.ci/run` installs the system packages that are missing, then calls `make test` and prints `signoff/pending`.
 

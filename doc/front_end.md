@@ -118,7 +118,7 @@ We tried the phase drivers in three forms before this one, in transient runs of 
 ## What was not run
 
 - The 60-degree drive through two matched all-passes. It was not drawn, because finding R23 leaves each node its whole fundamental under that drive, which the three-phase drive removes.
-- A three-phase driver whose switched currents come from a reference that follows the ring, for example the core current's, in place of long devices at the full supply. That is the change the ss_1v62_125c figures ask for, and a single current shared by each injector's two halves would also hold their net DC. Neither was drawn.
+- A three-phase driver whose switched currents come from a reference that follows the ring in place of long devices at the full supply. That is the change the ss_1v62_125c figures ask for. The core-current DAC needs such a reference anyway (the architecture's Core-current DAC section), and a copy of it could bias the drivers. A single current shared by each injector's two halves would also hold their net DC. Neither was drawn.
 - No canceller strength other than the one in design/front_end_limiter.toml, and no lock edges through either buffer.
 - No mismatch, no sf or fs corner, and no extracted parasitics.
 
