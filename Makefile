@@ -107,7 +107,7 @@ front-end-three-phase: $(THREE_PHASE_SCHEMATICS:%=build/front_end_three_phase/%.
 signoff: views
 	signoff run signoff/tripler.toml
 
-test: views $(VENV)/.installed
+test: views $(THREE_PHASE_SCHEMATICS:%=build/front_end_three_phase/%.spice) $(VENV)/.installed
 	$(PY) -m pytest -q
 	signoff run signoff/tripler.toml
 

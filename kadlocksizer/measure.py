@@ -70,10 +70,10 @@ def render(template, **values):
     return TEMPLATES.get_template(template).render(**values)
 
 
-# The harmonic generator's cell on each stage-1 node and the reference buffer's cell, by drive phases.
-# With one phase each node has a clipper with its canceller. With three, each node has three injectors
-# driven 120 degrees apart, and node b's are driven in antiphase to node a's.
-PHASE_CELLS = {1: ("clipper", "ref_buffer"), 3: ("injector", "ref_buffer_three_phase")}
+# The reference buffer's cell by drive phases. With one phase each stage-1 node has a clipper with its
+# canceller. With three, each node has three injectors driven 120 degrees apart, and node b's are driven
+# in antiphase to node a's.
+BUFFER_CELLS = {1: "ref_buffer", 3: "ref_buffer_three_phase"}
 
 
 @dataclass(frozen=True)
@@ -98,10 +98,9 @@ class FrontEnd:
 
     def values(self):
         self.netlists()
-        if self.phases not in PHASE_CELLS:
+        if self.phases not in BUFFER_CELLS:
             raise MeasureError(f"the front end has {self.phases} drive phases; the tool knows 1 and 3")
-        harmonic_cell, buffer_cell = PHASE_CELLS[self.phases]
-        return {"phases": self.phases, "harmonic_cell": harmonic_cell, "buffer_cell": buffer_cell,
+        return {"phases": self.phases, "buffer_cell": BUFFER_CELLS[self.phases],
                 "clipper_netlist": Path(self.clipper_netlist).resolve(),
                 "buffer_netlist": Path(self.buffer_netlist).resolve() if self.buffer_netlist else None,
                 "reference_dc": f"{self.reference_dc:g}", "source_resistance": f"{self.source_resistance:g}",

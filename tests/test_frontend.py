@@ -229,3 +229,30 @@ def test_a_pfet_half_with_drives_of_its_own_adds_to_the_nfet_half():
     assert inverted.i3 == pytest.approx(alone.i3 - pfet_alone.i3, rel=1e-6)
     with pytest.raises(fourier.CurveError, match="differ in length"):
         fourier.harmonics_of_shapes(voltages, nfet, three_shapes(), pairs=[(pfet, three_shapes(points=128))])
+
+
+def test_three_phase_drive_phase_error_against_a_least_squares_fit(tmp_path):
+    """Second computation on the drawn three-phase buffer: the phase of each drive's fundamental from a
+    least-squares fit to the simulator's own time points over the last 16 reference periods."""
+    folder = ROOT / "build" / "front_end_three_phase"
+    tt = corners.load(ROOT / "signoff" / "tripler.limits.toml")["tt"]
+    front = measure.FrontEnd(folder / "injector.spice", folder / "ref_buffer_three_phase.spice", 0.9, 50.0,
+                             phases=3)
+    deck, plan, ends = frontend.buffer_deck(tt, "sky130A", front, 0.53, FREQUENCY, (0.36,))
+    result = runner.run(runner.Job("buffer", tmp_path, deck))
+    run = frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,), 3)
+    time = result.vector("time")
+    first, last = plan.windows[0]
+    inside = (time >= plan.samples[first]) & (time <= plan.samples[last])
+    angle = 2 * math.pi * FREQUENCY * time[inside]
+    basis = np.column_stack([np.ones(angle.size), np.cos(angle), np.sin(angle), np.cos(3 * angle), np.sin(3 * angle)])
+
+    def phasor(name):
+        fit, *_ = np.linalg.lstsq(basis, result.vector(name)[inside], rcond=None)
+        return complex(fit[1], -fit[2])
+
+    reference = phasor("v(drive_na0)")
+    errors = [abs(math.remainder(math.degrees(np.angle(phasor(name) / reference)) - ideal, 360.0))
+              for name, ideal in frontend.DRIVE_PHASES[3].items()]
+    assert run.drives[0].phase_error == pytest.approx(max(errors), abs=0.5)
+    assert run.drives[0].phase_error > 1.0
