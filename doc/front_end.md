@@ -113,7 +113,7 @@ What we read from them:
 
 The same cells with the ideal stand-in of three sines 120 degrees apart in place of the buffer (`kadlocksizer evaluate --targets design/front_end_three_phase_targets.toml --netlist build/front_end_three_phase/ring.spice --clipper-netlist build/front_end_three_phase/injector.spice`, runs/front_end_three_phase/stand_in/tool_report.md) leave a spur of -108 to -137 dBc at the three corners, no measurable spur at all. The injectors there were driven by sines through the stand-in's resistance, whose running I3 of 3.0 to 7.5 uA is far below the held 25.1 to 52.5 uA. We have not found why, and the relation uses the held figure.
 
-We tried the phase drivers in three forms before this one, in transient runs of the buffer into held nodes at tt that were not kept. Drivers that switched the clipping devices from the limiter directly left every injector half on at rest, with up to 73 uA of net DC into each node, and the injectors of one node at rest in opposite states when the splitter latched. Drivers that read the all-pass wave with skewed inverters, with no limiter, rested off but turned the wave's amplitude into timing and left 6.7 to 10.1 uA of fundamental. A weak bias current that held each clipping device near its threshold sped its turn-on but set a rest current of 11 to 69 uA into each node that changed with the corner.
+We tried the phase drivers in three forms before this one, in transient runs of the buffer into held nodes from scripts that were not kept, at tt and for the last form also at ss_1v62_125c and ff_1v98_m40c. Drivers that switched the clipping devices from the limiter directly left every injector half on at rest, with up to 73 uA of net DC into each node, and the injectors of one node at rest in opposite states when the splitter latched. Drivers that read the all-pass wave with skewed inverters, with no limiter, rested off but turned the wave's amplitude into timing and left 6.7 to 10.1 uA of fundamental. A weak bias current that held each clipping device near its threshold sped its turn-on but set a rest current of 11 to 69 uA into each node that changed with the corner.
 
 ## What was not run
 
