@@ -69,7 +69,7 @@ What we read from them:
 
 ## Candidate C: three-phase drive
 
-Each stage-1 node takes three injectors whose drives lie 120 degrees apart, and node b's are node a's inverted. The three fundamentals then cancel by symmetry whatever the shape of each injector's current, in the held node and in the swinging one alike, because every pulse meets the node at the same phase of its 1.2 GHz swing. The third harmonics add. Every even harmonic cancels as well, so no canceller is needed.
+Each stage-1 node takes three injectors whose drives lie 120 degrees apart, and node b's are node a's inverted. The three fundamentals then cancel by symmetry whatever the shape of each injector's current, in the held node and in the swinging one alike, because every pulse meets the node at the same phase of its 1.2 GHz swing. The third harmonics add. The second and fourth harmonics cancel as well, so only multiples of the third remain and no canceller is needed.
 
 The buffer, `ref_buffer_three_phase`, keeps candidate A's input stage, a self-biased inverter on the AC-coupled reference, and splits it into two antiphase squares pulled together by keepers too long to latch while the reference is off. Six passive all-passes, each a resistor from one square and a capacitor from the other, shift the squares by 30, 90 and 150 degrees, which gives the six drives 60 degrees apart. Each drives a `phase_driver`.
 
@@ -113,7 +113,7 @@ What we read from them:
 
 The same cells with the ideal stand-in of three sines 120 degrees apart in place of the buffer (`kadlocksizer evaluate --targets design/front_end_three_phase_targets.toml --netlist build/front_end_three_phase/ring.spice --clipper-netlist build/front_end_three_phase/injector.spice`, runs/front_end_three_phase/stand_in/tool_report.md) leave a spur of -108 to -137 dBc at the three corners, no measurable spur at all. The injectors there were driven by sines through the stand-in's resistance, whose running I3 of 3.0 to 7.5 uA is far below the held 25.1 to 52.5 uA. We have not found why, and the relation uses the held figure.
 
-We tried the phase drivers in three forms before this one, in transient runs of the buffer into held nodes from scripts that were not kept, at tt and for the last form also at ss_1v62_125c and ff_1v98_m40c. Drivers that switched the clipping devices from the limiter directly left every injector half on at rest, with up to 73 uA of net DC into each node, and the injectors of one node at rest in opposite states when the splitter latched. Drivers that read the all-pass wave with skewed inverters, with no limiter, rested off but turned the wave's amplitude into timing and left 6.7 to 10.1 uA of fundamental. A weak bias current that held each clipping device near its threshold sped its turn-on but set a rest current of 11 to 69 uA into each node that changed with the corner.
+We tried the phase drivers in three forms before this one, in transient runs of the buffer into held nodes from scripts that were not kept, at tt and for the last form also at ss_1v62_125c and ff_1v98_m40c. Drivers that switched the clipping devices from the limiter directly left the injectors on at rest, with up to 73 uA of net DC into each node, and the two nodes' injectors in different states when the splitter latched. Drivers that read the all-pass wave with skewed inverters, with no limiter, rested off but turned the wave's amplitude into timing and left 6.7 to 10.1 uA of fundamental. A weak bias current that held each clipping device near its threshold sped its turn-on but set a rest current of 11 to 69 uA into each node that changed with the corner.
 
 ## What was not run
 
