@@ -76,17 +76,26 @@ def coefficients(voltages, currents, drive):
     )
 
 
+def check_drives(voltages, drives, source="transfer curve"):
+    """Drive waveforms as rows of samples over one period, each finite and inside the swept range."""
+    drives = np.asarray(drives, dtype=float)
+    if drives.ndim != 2 or drives.shape[1] < 16 or not np.all(np.isfinite(drives)):
+        raise CurveError(f"{source}: the drive waveform needs at least 16 finite samples of one period")
+    reach = 1e-9 * max(1.0, float(np.max(np.abs(drives))))
+    if drives.min() < voltages[0] - reach or drives.max() > voltages[-1] + reach:
+        raise CurveError(f"{source}: the drive from {drives.min():g} V to {drives.max():g} V leaves the swept range "
+                         f"{voltages[0]:g} V to {voltages[-1]:g} V")
+    return drives
+
+
 def harmonics_of_shape(voltages, currents, shape, source="transfer curve"):
     """Cosine coefficients of i(v(t)) for one period of a drive waveform v, sampled uniformly from the peak
     of its fundamental, so that a pure cosine gives the same figures as harmonics()."""
     voltages, currents = check_curve(voltages, currents, source)
     shape = np.asarray(shape, dtype=float)
-    if shape.ndim != 1 or shape.size < 16 or not np.all(np.isfinite(shape)):
+    if shape.ndim != 1:
         raise CurveError(f"{source}: the drive waveform needs at least 16 finite samples of one period")
-    reach = 1e-9 * max(1.0, float(np.max(np.abs(shape))))
-    if shape.min() < voltages[0] - reach or shape.max() > voltages[-1] + reach:
-        raise CurveError(f"{source}: the drive from {shape.min():g} V to {shape.max():g} V leaves the swept range "
-                         f"{voltages[0]:g} V to {voltages[-1]:g} V")
+    shape = check_drives(voltages, shape[np.newaxis, :], source)[0]
     result = coefficients(voltages, currents, shape)
     if result.amplitude <= 0:
         raise CurveError(f"{source}: the drive waveform does not start at the peak of its fundamental")
@@ -102,15 +111,9 @@ def harmonics_of_shapes(voltages, currents, shapes, source="transfer curve", pai
     current = 0.0
     for curve, drives in terms:
         sweep, curve = check_curve(voltages, curve, source)
-        drives = np.asarray(drives, dtype=float)
-        if drives.ndim != 2 or drives.shape[1] < 16 or not np.all(np.isfinite(drives)):
-            raise CurveError(f"{source}: each drive waveform needs at least 16 finite samples of one period")
+        drives = check_drives(sweep, drives, source)
         if drives.shape[1] != np.shape(shapes)[1]:
             raise CurveError(f"{source}: the drive waveforms differ in length")
-        reach = 1e-9 * max(1.0, float(np.max(np.abs(drives))))
-        if drives.min() < sweep[0] - reach or drives.max() > sweep[-1] + reach:
-            raise CurveError(f"{source}: the drives from {drives.min():g} V to {drives.max():g} V leave the swept "
-                             f"range {sweep[0]:g} V to {sweep[-1]:g} V")
         current = current + sum(np.interp(np.clip(drive, sweep[0], sweep[-1]), sweep, curve) for drive in drives)
     shapes = np.asarray(shapes, dtype=float)
     phase = 2 * math.pi * np.arange(shapes.shape[1]) / shapes.shape[1]

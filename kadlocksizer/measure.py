@@ -74,6 +74,7 @@ def render(template, **values):
 # canceller. With three, each node has three injectors driven 120 degrees apart, and node b's are driven
 # in antiphase to node a's.
 BUFFER_CELLS = {1: "ref_buffer", 3: "ref_buffer_three_phase"}
+BUFFER_PORTS = " ".join(f"drive_n{side}{k} drive_p{side}{k}" for side in "ab" for k in range(3))
 
 
 @dataclass(frozen=True)
@@ -100,7 +101,7 @@ class FrontEnd:
         self.netlists()
         if self.phases not in BUFFER_CELLS:
             raise MeasureError(f"the front end has {self.phases} drive phases; the tool knows 1 and 3")
-        return {"phases": self.phases, "buffer_cell": BUFFER_CELLS[self.phases],
+        return {"phases": self.phases, "buffer_cell": BUFFER_CELLS[self.phases], "buffer_ports": BUFFER_PORTS,
                 "clipper_netlist": Path(self.clipper_netlist).resolve(),
                 "buffer_netlist": Path(self.buffer_netlist).resolve() if self.buffer_netlist else None,
                 "reference_dc": f"{self.reference_dc:g}", "source_resistance": f"{self.source_resistance:g}",

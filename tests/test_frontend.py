@@ -149,7 +149,7 @@ def test_a_drive_ten_degrees_off_leaves_the_hand_calculated_fundamental(errors):
 
 def test_three_drives_that_leave_the_sweep_or_hold_a_gap_fail():
     voltages = np.linspace(-0.4, 0.4, 201)
-    with pytest.raises(fourier.CurveError, match="leave the swept range"):
+    with pytest.raises(fourier.CurveError, match="leaves the swept range"):
         fourier.harmonics_of_shapes(voltages, voltages, three_shapes(0.5))
     shapes = three_shapes(0.3)
     shapes[2][7] = np.nan

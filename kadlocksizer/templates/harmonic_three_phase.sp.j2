@@ -1,11 +1,9 @@
-{% set ports = [] %}
-{% for side in ("a", "b") %}{% for k in range(3) %}{% set _ = ports.append("drive_n%s%d drive_p%s%d" % (side, k, side, k)) %}{% endfor %}{% endfor %}
 {% if buffer_netlist %}
 * The reference, a sine about its DC level from its source resistance, drives the three-phase reference
 * buffer, which drives the three injectors on each node.
 Breference reference 0 v = {{ reference_dc }} + v(amplitude) * sin(v(phase))
 Rreference reference ref {{ source_resistance }}
-Xbuffer vdd vss ref {{ ports | join(" ") }} {{ buffer_cell }}
+Xbuffer vdd vss ref {{ buffer_ports }} {{ buffer_cell }}
 {% else %}
 * Ideal sines 120 degrees apart about the biases stand in for the reference buffer, reaching the
 * clipping devices through the stand-in's series resistance. Node b's drives are node a's inverted.
@@ -21,6 +19,4 @@ Rsource_p{{ side }}{{ k }} source_p{{ side }}{{ k }} drive_p{{ side }}{{ k }} {{
 {% endfor %}
 {% endfor %}
 {% endif %}
-{% for side in ("a", "b") %}{% for k in range(3) %}
-Xinjector_{{ side }}{{ k }} vdd vss drive_n{{ side }}{{ k }} drive_p{{ side }}{{ k }} stage1_{{ side }} injector
-{% endfor %}{% endfor %}
+{% include "three_phase_injectors.sp.j2" %}

@@ -1,11 +1,9 @@
-{% set ports = [] %}
-{% for side in ("a", "b") %}{% for k in range(3) %}{% set _ = ports.append("drive_n%s%d drive_p%s%d" % (side, k, side, k)) %}{% endfor %}{% endfor %}
 {% if buffer_netlist %}
 * The three-phase reference buffer and the six injectors load the stage-1 nodes as in the block, with the
 * reference held at its DC level.
 Vreference reference 0 {{ reference_dc }}
 Rreference reference ref {{ source_resistance }}
-Xbuffer vdd vss ref {{ ports | join(" ") }} {{ buffer_cell }}
+Xbuffer vdd vss ref {{ buffer_ports }} {{ buffer_cell }}
 {% else %}
 * The six injectors load the stage-1 nodes as in the block, each input held at the bias that stands in
 * for the reference buffer, the clipping devices through the stand-in's series resistance.
@@ -16,6 +14,4 @@ Rsource_n{{ side }}{{ k }} source_n drive_n{{ side }}{{ k }} {{ stand_in_resista
 Rsource_p{{ side }}{{ k }} source_p drive_p{{ side }}{{ k }} {{ stand_in_resistance }}
 {% endfor %}{% endfor %}
 {% endif %}
-{% for side in ("a", "b") %}{% for k in range(3) %}
-Xinjector_{{ side }}{{ k }} vdd vss drive_n{{ side }}{{ k }} drive_p{{ side }}{{ k }} stage1_{{ side }} injector
-{% endfor %}{% endfor %}
+{% include "three_phase_injectors.sp.j2" %}
