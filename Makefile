@@ -5,10 +5,10 @@ KIT := sky130A
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 SIZES := design/tripler.toml
 CELLS := ring
-SCHEMATICS := ring clipper injector ref_buffer
+SCHEMATICS := ring injector ref_buffer_three_phase
 NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice)
 
-.PHONY: all views schematics layouts signoff test report proof proof-variant q-check front-end front-end-three-phase relation clean
+.PHONY: all views schematics layouts signoff test report proof proof-variant q-check q-check-variant front-end relation clean
 .PRECIOUS: build/layout/%.tcl
 
 all: signoff
@@ -33,6 +33,8 @@ endef
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/sizes.tcl
 	$(call netlist,build/sizes.tcl)
+
+build/xschem/ref_buffer_three_phase.spice: xschem/phase_driver.sch xschem/phase_driver.sym
 
 # LAYOUTS
 build/layout/%.tcl: $(SIZES) kadlocksizer/layout.py kadlocksizer/templates/%.tcl.j2 $(VENV)/.installed
@@ -60,6 +62,8 @@ proof: $(NETLISTS) $(VENV)/.installed
 q-check: $(NETLISTS) $(VENV)/.installed
 	$(PY) -m kadlocksizer q-check
 
+# The variant and the limiting buffer's study have a clipper with its canceller on each node.
+SINGLE_PHASE := ring clipper ref_buffer
 VARIANT := tests/cases/variant_tripler.toml
 
 build/variant/sizes.tcl: $(VARIANT) kadlocksizer/sizes.py $(VENV)/.installed
@@ -68,9 +72,16 @@ build/variant/sizes.tcl: $(VARIANT) kadlocksizer/sizes.py $(VENV)/.installed
 build/variant/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/variant/sizes.tcl
 	$(call netlist,build/variant/sizes.tcl)
 
-proof-variant: $(SCHEMATICS:%=build/variant/%.spice) $(VENV)/.installed
-	$(PY) -m kadlocksizer proof --keep-going --targets tests/cases/variant_targets.toml --netlist build/variant/ring.spice \
-		--clipper-netlist build/variant/clipper.spice --work build/proof_variant --out runs/variant
+# The planted tool faults run this proof without --keep-going, so that each stops at its first miss.
+PROOF_VARIANT_FLAGS := --keep-going
+
+proof-variant: $(SINGLE_PHASE:%=build/variant/%.spice) $(VENV)/.installed
+	$(PY) -m kadlocksizer proof $(PROOF_VARIANT_FLAGS) --targets tests/cases/variant_targets.toml --netlist build/variant/ring.spice \
+		--clipper-netlist build/variant/clipper.spice --stand-in --work build/proof_variant --out runs/variant
+
+q-check-variant: $(SINGLE_PHASE:%=build/variant/%.spice) $(VENV)/.installed
+	$(PY) -m kadlocksizer q-check --targets tests/cases/variant_targets.toml --netlist build/variant/ring.spice \
+		--clipper-netlist build/variant/clipper.spice --stand-in --work build/q_check_variant --out runs/variant
 
 # FRONT-END STUDY
 FRONT_END := design/front_end_limiter.toml
@@ -81,33 +92,16 @@ build/front_end/sizes.tcl: $(FRONT_END) kadlocksizer/sizes.py $(VENV)/.installed
 build/front_end/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/front_end/sizes.tcl
 	$(call netlist,build/front_end/sizes.tcl)
 
-front-end: $(SCHEMATICS:%=build/front_end/%.spice) $(VENV)/.installed
-	$(PY) -m kadlocksizer evaluate --netlist build/front_end/ring.spice \
+front-end: $(SINGLE_PHASE:%=build/front_end/%.spice) $(VENV)/.installed
+	$(PY) -m kadlocksizer evaluate --targets design/front_end_limiter_targets.toml --netlist build/front_end/ring.spice \
 		--clipper-netlist build/front_end/clipper.spice --buffer-netlist build/front_end/ref_buffer.spice \
 		--work build/front_end/tool --out runs/front_end
-
-THREE_PHASE := design/front_end_three_phase.toml
-THREE_PHASE_SCHEMATICS := ring injector ref_buffer_three_phase
-
-build/front_end_three_phase/sizes.tcl: $(THREE_PHASE) kadlocksizer/sizes.py $(VENV)/.installed
-	$(PY) -m kadlocksizer sizes-tcl --sizes $(THREE_PHASE) --out $@
-
-build/front_end_three_phase/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc build/front_end_three_phase/sizes.tcl
-	$(call netlist,build/front_end_three_phase/sizes.tcl)
-
-build/front_end_three_phase/ref_buffer_three_phase.spice: xschem/phase_driver.sch xschem/phase_driver.sym
-
-front-end-three-phase: $(THREE_PHASE_SCHEMATICS:%=build/front_end_three_phase/%.spice) $(VENV)/.installed
-	$(PY) -m kadlocksizer evaluate --targets design/front_end_three_phase_targets.toml \
-		--netlist build/front_end_three_phase/ring.spice --clipper-netlist build/front_end_three_phase/injector.spice \
-		--buffer-netlist build/front_end_three_phase/ref_buffer_three_phase.spice \
-		--work build/front_end_three_phase/tool --out runs/front_end_three_phase
 
 # SIGN-OFF
 signoff: views
 	signoff run signoff/tripler.toml
 
-test: views $(THREE_PHASE_SCHEMATICS:%=build/front_end_three_phase/%.spice) $(VENV)/.installed
+test: views $(SINGLE_PHASE:%=build/front_end/%.spice) $(VENV)/.installed
 	$(PY) -m pytest -q
 	signoff run signoff/tripler.toml
 

@@ -120,28 +120,28 @@ The Design review of the tripler plan lists its findings by round, each with a f
    * - R22 The injection-width fault leaves the canceller at full width
      - With only the mirrors cut, the stage-1 node keeps 0.31 to 0.69 of I_osc at 400 MHz.
      - medium
-     - The patch scales the canceller's devices with the mirrors. Both sizes are now in ``design/tripler.toml``.
+     - The patch scales the canceller's devices with the mirrors. The chosen three-phase front end has no canceller, so its patch cuts the injector mirrors alone.
      - The injection-width faults with the whole block (part 7).
    * - R23 The 60-degree drive still gives each ring the whole fundamental
      - Without a canceller each stage-1 node keeps 0.31 to 0.63 of I_osc at 400 MHz whatever the phase between the sides, and a canceller fed from the opposite side leaves 1.73 times that, all common mode.
      - high
      - Each node's canceller is driven from its own side's inverted drive, and the tool reports the running fundamental at both nodes against I_osc.
-     - The running rows of ``runs/tool_report.md``, ``runs/front_end/tool_report.md`` and ``runs/front_end_three_phase/tool_report.md`` at both stage-1 nodes, and the front-end study (``doc/front_end.md``). The 60-degree candidate itself was not built. The three-phase candidate, which cancels each node's fundamental by symmetry, left 0.04 to 0.06 of I_osc where the ring locked.
+     - The running rows of ``runs/tool_report.md`` and ``runs/front_end/tool_report.md`` at both stage-1 nodes, and the front-end study (``doc/front_end.md``). The 60-degree candidate itself was not built. The chosen three-phase front end cancels each node's fundamental by symmetry and leaves 0.004 to 0.051 of I_osc on each node at the three CI corners and both reference amplitudes.
    * - R24 Source followers cannot give 0.5 V per side at ss_1v62_125c
      - The AGC pair was gain-limited at 0.205 V at ss_1v62_125c with 0.36 V of reference.
      - high
      - The follower is dropped. The swing comes from a stage with gain and a near-rail output, and a candidate is ranked only after a transistor-level run into the real clipper and canceller at ss_1v62_125c and 0.36 V.
-     - The drive rows of ``runs/front_end/tool_report.md`` from ``make front-end``, with the limiting buffer into the drawn clipper. The three-phase buffer switches the clipping devices' currents, and ``make front-end-three-phase`` shows what it delivers into the real injectors at ss_1v62_125c and 0.36 V: a held I3 of 7.1 uA, too little to lock the ring at f0 (``doc/front_end.md``).
+     - The drive rows of ``runs/front_end/tool_report.md`` from ``make front-end``, with the limiting buffer into the drawn clipper. The chosen three-phase buffer switches currents from its own bias reference through the clipping devices instead of driving their gates with a sine, and ``make report`` shows what it delivers into the real injectors at ss_1v62_125c and 0.36 V: a held I3 of 37.1 uA, a predicted half-width of 9.81% against P of 6.98%, and a measured band of -13.5% to +7.7% in ``runs/proof.md``.
    * - R25 A passive RC all-pass does not hold 60 plus or minus 10 degrees
      - At ss_1v62_125c plus or minus 20% of RC and a 16% imbalance move a single all-pass from -49.6 to -78.4 degrees.
      - medium
      - The 60 degrees is the difference of two matched all-passes at wRC = 0.577 and 1.732, fed from the same balanced outputs.
-     - The 60-degree candidate was not drawn. The three-phase buffer shifts by 30, 90 and 150 degrees with first-order all-passes whose three outputs cannot all share one sensitivity to RC, and its largest drive phase error was 9.4 to 21.1 degrees over the CI corners (``runs/front_end_three_phase/tool_report.md``).
+     - The 60-degree candidate was not drawn. The chosen three-phase buffer takes its phases from a lag and a lead of 60 degrees and the reference itself, of which the two RC outputs move together with RC, and the injected currents' phase errors stayed under 9 degrees at the CI corners in the prototype runs (``doc/front_end.md``). The drive phase errors of ``runs/tool_report.md``, measured on the switched voltages at the clipping devices, are 0.9 to 10.9 degrees.
    * - R26 A slowly settling amplitude loop breaks the lock-time row at the narrowest band
      - The AGC buffer took 75 to 98 ns to settle, so the lock time became the loop's settling time.
      - medium
      - The drive must be within 2% of its final amplitude and 0.5 degree of its final phase within 20 ns of the reference's start.
-     - The settling rows of the buffer runs in ``runs/front_end/tool_report.md`` and ``runs/front_end_three_phase/tool_report.md``, measured on the drive at the clipping device: 15 to 35 ns for the limiting buffer and 7.5 to 20 ns for the three-phase buffer.
+     - The settling rows of the buffer runs in ``runs/front_end/tool_report.md`` and ``runs/tool_report.md``, measured on the drive at the clipping device: 15 to 35 ns for the limiting buffer and 5 to 7.5 ns for the chosen three-phase buffer.
 
 Cases from the second review
 ============================

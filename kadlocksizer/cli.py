@@ -38,7 +38,7 @@ def _front(args):
     from kadlocksizer import evaluate
 
     targets = evaluate.load_targets(args.targets)
-    return targets, evaluate.front_end(targets, args.clipper_netlist, args.buffer_netlist)
+    return targets, evaluate.front_end(targets, args.clipper_netlist, None if args.stand_in else args.buffer_netlist)
 
 
 def _measured(args, work):
@@ -99,9 +99,11 @@ def command_q_check(args):
 def tool_arguments(command, work):
     command.add_argument("--targets", default="design/targets.toml")
     command.add_argument("--netlist", default="build/xschem/ring.spice")
-    command.add_argument("--clipper-netlist", default="build/xschem/clipper.spice")
-    command.add_argument("--buffer-netlist", default=None,
-                         help="drive the harmonic generator from this reference buffer instead of the stand-in")
+    command.add_argument("--clipper-netlist", default="build/xschem/injector.spice")
+    command.add_argument("--buffer-netlist", default="build/xschem/ref_buffer_three_phase.spice",
+                         help="the reference buffer that drives the harmonic generator")
+    command.add_argument("--stand-in", action="store_true",
+                         help="drive the harmonic generator from the ideal sines of the targets instead of a buffer")
     command.add_argument("--work", default=work)
     command.add_argument("--out", default="runs")
 

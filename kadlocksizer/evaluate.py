@@ -28,12 +28,6 @@ TARGET_KEYS = {
     "drive.reference_dc": float,
     "drive.source_resistance": float,
     "drive.phases": int,
-    "drive.buffer_gain": float,
-    "drive.stand_in_resistance": float,
-    "drive.drive_n_bias": float,
-    "drive.drive_p_bias": float,
-    "drive.cancel_n_bias": float,
-    "drive.cancel_p_bias": float,
     "drive.smallest_reference": float,
     "drive.largest_reference": float,
     "margin.edge": float,
@@ -45,25 +39,41 @@ TARGET_KEYS = {
     "check.dc_current": float,
 }
 
+# The ideal sines that stand in for the reference buffer, needed only where no buffer netlist is given
+STAND_IN_KEYS = {
+    "drive.buffer_gain": float,
+    "drive.stand_in_resistance": float,
+    "drive.drive_n_bias": float,
+    "drive.drive_p_bias": float,
+    "drive.cancel_n_bias": float,
+    "drive.cancel_p_bias": float,
+}
+
+
+def _value(table, key, kind, path):
+    node = table
+    for part in key.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise TargetError(f"{path}: missing key '{key}'")
+        node = node[part]
+    if kind is float and isinstance(node, int) and not isinstance(node, bool):
+        node = float(node)
+    if not isinstance(node, kind) or isinstance(node, bool):
+        raise TargetError(f"{path}: key '{key}' should be a {kind.__name__}, not {node!r}")
+    if kind in (int, float) and node <= 0 and not key.startswith("margin."):
+        raise TargetError(f"{path}: key '{key}' must be positive, not {node}")
+    return node
+
 
 def load_targets(path):
     table = read_toml(path, "targets", TargetError)
-    targets = {}
-    for key, kind in TARGET_KEYS.items():
-        node = table
-        for part in key.split("."):
-            if not isinstance(node, dict) or part not in node:
-                raise TargetError(f"{path}: missing key '{key}'")
-            node = node[part]
-        if kind is float and isinstance(node, int) and not isinstance(node, bool):
-            node = float(node)
-        if not isinstance(node, kind) or isinstance(node, bool):
-            raise TargetError(f"{path}: key '{key}' should be a {kind.__name__}, not {node!r}")
-        if kind in (int, float) and node <= 0 and not key.startswith("margin."):
-            raise TargetError(f"{path}: key '{key}' must be positive, not {node}")
-        targets[key] = node
+    targets = {key: _value(table, key, kind, path) for key, kind in TARGET_KEYS.items()}
     if not targets["tool.corners"]:
         raise TargetError(f"{path}: key 'tool.corners' names no corner")
+    drive = table["drive"]
+    if any(key.split(".")[1] in drive for key in STAND_IN_KEYS):
+        targets.update({key: _value(table, key, kind, path) for key, kind in STAND_IN_KEYS.items()})
+    targets["path"] = str(path)
     return targets
 
 
@@ -113,14 +123,18 @@ def ratio(harmonics):
 
 
 def front_end(targets, clipper_netlist, buffer_netlist=None):
-    """Without a buffer netlist, ideal sines about the biases of design/targets.toml stand in for the buffer.
+    """Without a buffer netlist, ideal sines about the biases of the targets stand in for the buffer.
     The pfet biases are measured down from vdd."""
+    common = (targets["drive.reference_dc"], targets["drive.source_resistance"])
+    if buffer_netlist:
+        return measure.FrontEnd(Path(clipper_netlist), Path(buffer_netlist), *common, phases=targets["drive.phases"])
+    if "drive.buffer_gain" not in targets:
+        raise TargetError(f"{targets.get('path', 'the targets')}: no buffer netlist is given and the targets "
+                          f"hold no stand-in drive (drive.buffer_gain and its biases)")
     bias = {"drive_n": f"{targets['drive.drive_n_bias']:g}", "drive_p": f"{{vdd - {targets['drive.drive_p_bias']:g}}}",
             "cancel_n": f"{targets['drive.cancel_n_bias']:g}", "cancel_p": f"{{vdd - {targets['drive.cancel_p_bias']:g}}}"}
-    return measure.FrontEnd(Path(clipper_netlist), Path(buffer_netlist) if buffer_netlist else None,
-                            targets["drive.reference_dc"], targets["drive.source_resistance"],
-                            targets["drive.buffer_gain"], bias, targets["drive.stand_in_resistance"],
-                            targets["drive.phases"])
+    return measure.FrontEnd(Path(clipper_netlist), None, *common, targets["drive.buffer_gain"], bias,
+                            targets["drive.stand_in_resistance"], targets["drive.phases"])
 
 
 def evaluate_corner(corner, targets, front, netlist, folder, say):

@@ -33,6 +33,10 @@ CLIPPER_KEYS = {
     "mirror.nfet_width": "nfet_width",
     "mirror.pfet_width": "pfet_width",
     "mirror.fingers": "fingers",
+}
+
+# Only the clipper with a canceller has these.
+CANCEL_KEYS = {
     "cancel.nfet_width": "nfet_width",
     "cancel.pfet_width": "pfet_width",
     "cancel.length": "length",
@@ -66,35 +70,51 @@ BUFFER_KEYS = {
 
 THREE_PHASE_KEYS = {
     "length": "length",
-    "input.cap_side": "side",
-    "input.feedback_length": "resistor",
-    "gain.nfet_width": "nfet_width",
-    "gain.pfet_width": "pfet_width",
-    "splitter.nfet_width": "nfet_width",
-    "splitter.pfet_width": "pfet_width",
-    "inverter.nfet_width": "nfet_width",
-    "inverter.pfet_width": "pfet_width",
-    "keeper.nfet_width": "nfet_width",
-    "keeper.pfet_width": "pfet_width",
-    "keeper.length": "length",
-    "trip.decap_side": "side",
-    "allpass.cap_side": "side",
-    "allpass.short_length": "resistor",
-    "allpass.middle_length": "resistor",
-    "allpass.long_length": "resistor",
-    "coupling.cap_side": "side",
-    "coupling.resistor_length": "resistor",
-    "limiter.nfet_width": "nfet_width",
-    "limiter.pfet_width": "pfet_width",
-    "skew.strong_nfet_width": "nfet_width",
-    "skew.strong_pfet_width": "pfet_width",
-    "skew.weak_nfet_width": "nfet_width",
-    "skew.weak_pfet_width": "pfet_width",
-    "skew.weak_length": "length",
-    "switch.nfet_width": "nfet_width",
-    "switch.nfet_length": "length",
-    "switch.pfet_width": "pfet_width",
-    "switch.pfet_length": "length",
+    "network.resistor_width": "resistor",
+    "network.lag_resistor_length": "resistor",
+    "network.lag_cap_side": "side",
+    "network.lead_resistor_length": "resistor",
+    "network.lead_cap_side": "side",
+    "network.divider_resistor_length": "resistor",
+    "stage.nfet_width": "nfet_width",
+    "stage.pfet_width": "pfet_width",
+    "stage.input_cap_side": "side",
+    "stage.cap_side": "side",
+    "stage.feedback_length": "resistor",
+    "delay.nfet_width": "nfet_width",
+    "delay.pfet_width": "pfet_width",
+    "detector.strong_pfet_width": "pfet_width",
+    "detector.weak_nfet_width": "nfet_width",
+    "detector.weak_length": "length",
+    "gate.nfet_width": "nfet_width",
+    "gate.pfet_width": "pfet_width",
+    "tail.nfet_width": "nfet_width",
+    "tail.pfet_width": "pfet_width",
+    "tail.length": "length",
+    "steer.nfet_width": "nfet_width",
+    "steer.pfet_width": "pfet_width",
+    "reset.nfet_width": "nfet_width",
+    "reset.pfet_width": "pfet_width",
+    "bias.nfet_width": "nfet_width",
+    "bias.wide_nfet_width": "nfet_width",
+    "bias.pfet_width": "pfet_width",
+    "bias.length": "length",
+    "bias.resistor_length": "resistor",
+    "bias.decap_side": "side",
+    "start.pfet_width": "pfet_width",
+    "start.pfet_length": "length",
+    "start.nfet_width": "nfet_width",
+    "start.nfet_length": "length",
+    "start.sense_width": "nfet_width",
+    "start.sense_length": "length",
+    "middle.resistor_length": "resistor",
+    "middle.decap_side": "side",
+    "rest.nfet_width": "nfet_width",
+    "rest.pfet_width": "pfet_width",
+    "rest.length": "length",
+    "rest.feed_width": "nfet_width",
+    "rest.feed_length": "length",
+    "rest.decap_side": "side",
 }
 
 KEYS = {"ring": RING_KEYS, "clipper": CLIPPER_KEYS}
@@ -146,8 +166,10 @@ def load(path, kit="sky130A"):
     where = str(path)
     table = read_toml(path, "sizes file", SizeError)
     sizes = {}
-    cells = dict(KEYS)
+    cells = {cell: dict(keys) for cell, keys in KEYS.items()}
     cells.update({cell: keys for cell, keys in OPTIONAL_KEYS.items() if cell in table})
+    if isinstance(table.get("clipper"), dict) and "cancel" in table["clipper"]:
+        cells["clipper"].update(CANCEL_KEYS)
     for cell, keys in cells.items():
         values = sizes[cell] = {}
         for key, kind in keys.items():

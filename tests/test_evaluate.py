@@ -28,6 +28,27 @@ def test_target_that_is_not_a_number_fails(edited):
         evaluate.load_targets(path)
 
 
+VARIANT_TARGETS = ROOT / "tests" / "cases" / "variant_targets.toml"
+
+
+def test_design_is_driven_by_its_buffer_and_the_variant_by_the_stand_in(tmp_path):
+    design = evaluate.load_targets(TARGETS)
+    assert design["drive.phases"] == 3 and "drive.buffer_gain" not in design
+    front = evaluate.front_end(design, tmp_path / "injector.spice", tmp_path / "ref_buffer_three_phase.spice")
+    assert front.buffer_netlist is not None and front.phases == 3
+    with pytest.raises(evaluate.TargetError, match="no buffer netlist is given and the targets hold no stand-in"):
+        evaluate.front_end(design, tmp_path / "injector.spice")
+    variant = evaluate.load_targets(VARIANT_TARGETS)
+    stand_in = evaluate.front_end(variant, tmp_path / "clipper.spice")
+    assert stand_in.buffer_netlist is None and stand_in.gain == variant["drive.buffer_gain"]
+
+
+def test_stand_in_that_lacks_one_key_fails(edited):
+    path = edited(VARIANT_TARGETS, r"^cancel_n_bias = .*\n", "")
+    with pytest.raises(evaluate.TargetError, match="drive.cancel_n_bias"):
+        evaluate.load_targets(path)
+
+
 def test_locked_corners_load_with_their_resistor_corners():
     table = corners.load(LIMITS)
     assert table["ss_1v62_125c"].res == "high" and table["ff_1v98_m40c"].cap == "low"

@@ -8,6 +8,8 @@ from kadlocksizer import corners, fourier, frontend, locked, measure, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM = ROOT / "build" / "xschem"
+# The limiting buffer's study, with a clipper and its canceller on each node
+SINGLE = ROOT / "build" / "front_end"
 FREQUENCY = 400e6
 
 
@@ -78,7 +80,7 @@ def test_garbled_buffer_run_fails_with_a_message(tmp_path):
 
 def buffer_inputs():
     tt = corners.load(ROOT / "signoff" / "tripler.limits.toml")["tt"]
-    front = measure.FrontEnd(XSCHEM / "clipper.spice", XSCHEM / "ref_buffer.spice", 0.9, 50.0)
+    front = measure.FrontEnd(SINGLE / "clipper.spice", SINGLE / "ref_buffer.spice", 0.9, 50.0)
     return tt, "sky130A", front, 0.53, FREQUENCY, (0.36,)
 
 
@@ -107,7 +109,7 @@ def test_drive_amplitude_against_a_least_squares_fit(tmp_path):
 
 def test_stand_in_drives_cosines_of_the_gain_about_the_biases():
     bias = {"drive_n": "0.34", "drive_p": "{vdd - 0.34}", "cancel_n": "0.9", "cancel_p": "{vdd - 1.3}"}
-    front = measure.FrontEnd(XSCHEM / "clipper.spice", None, 0.9, 50.0, 1.5, bias, 2000.0)
+    front = measure.FrontEnd(SINGLE / "clipper.spice", None, 0.9, 50.0, 1.5, bias, 2000.0)
     run = frontend.stand_in(front, (0.36, 0.44))
     assert [drive.amplitude for drive in run.drives] == pytest.approx([0.54, 0.66])
     assert run.drives[1].shape[0] == pytest.approx(0.66) and run.drives[1].means == bias
@@ -115,8 +117,8 @@ def test_stand_in_drives_cosines_of_the_gain_about_the_biases():
 
 
 def test_buffer_takes_the_reference_amplitude_and_the_stand_in_its_gain():
-    with_buffer = measure.FrontEnd(XSCHEM / "clipper.spice", XSCHEM / "ref_buffer.spice", 0.9, 50.0, 1.5)
-    without = measure.FrontEnd(XSCHEM / "clipper.spice", None, 0.9, 50.0, 1.5)
+    with_buffer = measure.FrontEnd(SINGLE / "clipper.spice", SINGLE / "ref_buffer.spice", 0.9, 50.0, 1.5)
+    without = measure.FrontEnd(SINGLE / "clipper.spice", None, 0.9, 50.0, 1.5)
     assert with_buffer.drive_amplitude(0.4) == 0.4
     assert without.drive_amplitude(0.4) == pytest.approx(0.6)
 
@@ -200,7 +202,8 @@ def test_three_phase_decks_hold_three_injectors_on_each_node():
         assert len([line for line in deck.splitlines()
                     if line.startswith(f"Xinjector_{side}") and line.endswith(f"stage1_{side} injector")]) == 3
     assert "clipper" not in deck and "sin(v(phase) - 2 * 2.0943951023931953)" in deck
-    buffered = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer.spice", 0.9, 50.0, 1.5, None, 0.0, 3)
+    buffered = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer_three_phase.spice", 0.9, 50.0,
+                                phases=3)
     line = next(line for line in measure.render("harmonic_rest.sp.j2", **buffered.values()).splitlines()
                 if line.startswith("Xbuffer"))
     assert line.split()[4:7] == ["drive_na0", "drive_pa0", "drive_na1"] and line.endswith("ref_buffer_three_phase")
@@ -231,16 +234,24 @@ def test_a_pfet_half_with_drives_of_its_own_adds_to_the_nfet_half():
         fourier.harmonics_of_shapes(voltages, nfet, three_shapes(), pairs=[(pfet, three_shapes(points=128))])
 
 
-def test_three_phase_drive_phase_error_against_a_least_squares_fit(tmp_path):
-    """Second computation on the drawn three-phase buffer: the phase of each drive's fundamental from a
-    least-squares fit to the simulator's own time points over the last 16 reference periods."""
-    folder = ROOT / "build" / "front_end_three_phase"
+NETWORK = ("v(xbuffer.lead)", "v(xbuffer.lag)", "v(xbuffer.direct)")
+
+
+@pytest.fixture(scope="module")
+def three_phase_run(tmp_path_factory):
+    """The drawn three-phase buffer into held nodes at tt and 0.36 V, saving its RC network's outputs."""
     tt = corners.load(ROOT / "signoff" / "tripler.limits.toml")["tt"]
-    front = measure.FrontEnd(folder / "injector.spice", folder / "ref_buffer_three_phase.spice", 0.9, 50.0,
+    front = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer_three_phase.spice", 0.9, 50.0,
                              phases=3)
     deck, plan, ends = frontend.buffer_deck(tt, "sky130A", front, 0.53, FREQUENCY, (0.36,))
-    result = runner.run(runner.Job("buffer", tmp_path, deck))
-    run = frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,), 3)
+    deck = deck.replace(".save v(phase)", ".save " + " ".join(NETWORK) + " v(phase)")
+    result = runner.run(runner.Job("buffer", tmp_path_factory.mktemp("three_phase"), deck))
+    return tt, front, plan, result, frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,), 3)
+
+
+def least_squares(result, plan):
+    """Phasor of a vector's fundamental from a least-squares fit to the simulator's own time points over the
+    last 16 reference periods, with no resampling and no FFT."""
     time = result.vector("time")
     first, last = plan.windows[0]
     inside = (time >= plan.samples[first]) & (time <= plan.samples[last])
@@ -251,8 +262,42 @@ def test_three_phase_drive_phase_error_against_a_least_squares_fit(tmp_path):
         fit, *_ = np.linalg.lstsq(basis, result.vector(name)[inside], rcond=None)
         return complex(fit[1], -fit[2])
 
+    return phasor
+
+
+def test_three_phase_drive_against_a_least_squares_fit(three_phase_run):
+    """Second computation on the drawn three-phase buffer of each drive's phase and the first drive's
+    amplitude."""
+    _, _, plan, result, run = three_phase_run
+    phasor = least_squares(result, plan)
     reference = phasor("v(drive_na0)")
     errors = [abs(math.remainder(math.degrees(np.angle(phasor(name) / reference)) - ideal, 360.0))
               for name, ideal in frontend.DRIVE_PHASES[3].items()]
-    assert run.drives[0].phase_error == pytest.approx(max(errors), abs=0.5)
-    assert run.drives[0].phase_error > 1.0
+    assert run.drives[0].phase_error == pytest.approx(max(errors), abs=0.2)
+    assert run.drives[0].phase_error > 0.5
+    assert run.drives[0].amplitude == pytest.approx(abs(reference), rel=0.01)
+
+
+def test_three_phase_network_against_an_ac_run(three_phase_run, tmp_path):
+    """Second simulation of the buffer's linear part: an AC run of the same buffer at rest gives each RC
+    network output's gain at 400 MHz, against its fundamental in the transient at the smallest reference."""
+    tt, front, plan, result, _ = three_phase_run
+    values = front.values()
+    deck = "\n".join([
+        "three-phase buffer network, AC at 400 MHz", corners.header(tt, "sky130A"),
+        measure.render("front_end.sp.j2", **values),
+        "Vvdd vdd 0 {vdd}", "Vvss vss 0 0", "Vnode_a stage1_a 0 0.53", "Vnode_b stage1_b 0 0.53",
+        "Vreference reference 0 dc 0.9 ac 1", "Rreference reference ref 50",
+        f"Xbuffer vdd vss ref {values['buffer_ports']} {values['buffer_cell']}",
+        measure.render("three_phase_injectors.sp.j2", **values),
+        ".save " + " ".join(NETWORK), f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", ".end", ""])
+    ac = runner.run(runner.Job("network", tmp_path, deck))
+    phasor = least_squares(result, plan)
+    gains = {name: abs(complex(ac.vector(name)[0])) for name in NETWORK}
+    for name in NETWORK:
+        assert abs(phasor(name)) / 0.36 == pytest.approx(gains[name], rel=0.05), name
+    # The three outputs are about half the reference, 60 degrees on either side of the direct one.
+    assert all(0.35 < gain < 0.65 for gain in gains.values())
+    lead, lag = (math.degrees(np.angle(complex(ac.vector(name)[0]) / complex(ac.vector(NETWORK[2])[0])))
+                 for name in NETWORK[:2])
+    assert lead == pytest.approx(60, abs=10) and lag == pytest.approx(-60, abs=10)

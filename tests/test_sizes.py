@@ -22,12 +22,13 @@ def test_tcl_arrays_carry_every_size():
         assert f"  {key} " in text
 
 
-THREE_PHASE = ROOT / "design" / "front_end_three_phase.toml"
+LIMITER = ROOT / "design" / "front_end_limiter.toml"
 
 
 @pytest.mark.parametrize("source, pattern, key", [
     (DESIGN, r"^pfet_width = 4\.8\n", r"ring\.inverter\.pfet_width"),
-    (THREE_PHASE, r"^long_length = 25\.0\n", r"three_phase\.allpass\.long_length"),
+    (DESIGN, r"^lag_resistor_length = 4\.86\n", r"three_phase\.network\.lag_resistor_length"),
+    (LIMITER, r"^nfet_width = 1\.92\n", r"clipper\.cancel\.nfet_width"),
 ])
 def test_missing_key_is_named(edited, source, pattern, key):
     with pytest.raises(sizes.SizeError, match=key):
@@ -36,7 +37,7 @@ def test_missing_key_is_named(edited, source, pattern, key):
 
 @pytest.mark.parametrize("source, pattern, key", [
     (DESIGN, r"^(\[ring\.hold\]\nnfet_width = )1\.0", r"ring\.hold\.nfet_width"),
-    (THREE_PHASE, r"^(\[three_phase\.switch\]\nnfet_width = )0\.42", r"three_phase\.switch\.nfet_width"),
+    (DESIGN, r"^(\[three_phase\.steer\]\nnfet_width = )1\.0", r"three_phase\.steer\.nfet_width"),
 ])
 def test_width_just_below_minimum_fails(edited, source, pattern, key):
     with pytest.raises(sizes.SizeError, match=key + ".*minimum"):
@@ -85,9 +86,11 @@ def test_command_fails_with_message(tmp_path, capsys):
 
 
 
-def test_each_sizes_file_holds_the_buffer_that_it_draws():
+def test_each_sizes_file_holds_the_buffer_and_canceller_that_it_draws():
     design = sizes.load(DESIGN)
-    assert "buffer" in design and "three_phase" not in design
-    three_phase = sizes.load(THREE_PHASE)
-    assert "three_phase" in three_phase and "buffer" not in three_phase
-    assert set(three_phase["three_phase"]) == set(sizes.THREE_PHASE_KEYS)
+    assert "three_phase" in design and "buffer" not in design
+    assert set(design["three_phase"]) == set(sizes.THREE_PHASE_KEYS)
+    assert set(design["clipper"]) == set(sizes.CLIPPER_KEYS)
+    limiter = sizes.load(LIMITER)
+    assert "buffer" in limiter and "three_phase" not in limiter
+    assert set(limiter["clipper"]) == set(sizes.CLIPPER_KEYS) | set(sizes.CANCEL_KEYS)

@@ -24,10 +24,19 @@ MEANS = {"drive_n": 0.34, "drive_p": 1.46, "cancel_n": 0.9, "cancel_p": 0.5}
 
 @pytest.fixture(scope="module")
 def front():
-    front = measure.FrontEnd(ROOT / "build" / "xschem" / "clipper.spice", ROOT / "build" / "xschem" / "ref_buffer.spice",
-                             0.9, 50.0)
+    front = measure.FrontEnd(ROOT / "build" / "xschem" / "injector.spice",
+                             ROOT / "build" / "xschem" / "ref_buffer_three_phase.spice", 0.9, 50.0, phases=3)
     front.values()
     return front
+
+
+@pytest.fixture(scope="module")
+def single():
+    """The limiting buffer's study, with a clipper and its canceller on each node."""
+    single = measure.FrontEnd(ROOT / "build" / "front_end" / "clipper.spice",
+                              ROOT / "build" / "front_end" / "ref_buffer.spice", 0.9, 50.0)
+    single.values()
+    return single
 
 
 @pytest.fixture(scope="module")
@@ -83,16 +92,16 @@ def test_delivered_current_averages_to_zero(tt, front, tmp_path):
     assert abs(mean) < 0.03 * amplitude
 
 
-def test_clipper_pulls_down_at_the_top_and_up_at_the_bottom(tt, front, tmp_path):
-    transfer = measure.clipper_curve(tt, "sky130A", front, 0.55, MEANS, tmp_path)
+def test_clipper_pulls_down_at_the_top_and_up_at_the_bottom(tt, single, tmp_path):
+    transfer = measure.clipper_curve(tt, "sky130A", single, 0.55, MEANS, tmp_path)
     drive, injected = transfer.drive, transfer.bare
     middle = np.argmin(np.abs(drive))
     assert injected[-1] < -10e-6 and injected[0] > 10e-6
     assert abs(injected[middle]) < 0.02 * min(abs(injected[0]), abs(injected[-1]))
 
 
-def test_canceller_takes_out_part_of_the_fundamental(tt, front, tmp_path):
-    transfer = measure.clipper_curve(tt, "sky130A", front, 0.53, MEANS, tmp_path)
+def test_canceller_takes_out_part_of_the_fundamental(tt, single, tmp_path):
+    transfer = measure.clipper_curve(tt, "sky130A", single, 0.53, MEANS, tmp_path)
     bare = fourier.harmonics(transfer.drive, transfer.bare, 0.0, 0.6)
     net = fourier.harmonics(transfer.drive, transfer.net, 0.0, 0.6)
     assert abs(net.i1) < 0.5 * abs(bare.i1)

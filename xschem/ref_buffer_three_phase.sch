@@ -4,30 +4,90 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CIN model=cap_mim_m3_1 W="tcleval($three_phase(input.cap_side))" L="tcleval($three_phase(input.cap_side))" MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 100 0 0 0 {name=RLAG
+W="tcleval($three_phase(network.resistor_width))"
+L="tcleval($three_phase(network.lag_resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 100 30 0 0 {name=l2 sig_type=std_logic lab=in}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MPGAIN
-W="tcleval($three_phase(gain.pfet_width))"
-L="tcleval($three_phase(length))"
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
+C {devices/lab_pin.sym} 100 30 0 1 {name=l2 sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 30 0 0 {name=CLAG model=cap_mim_m3_1 W="tcleval($three_phase(network.lag_cap_side))" L="tcleval($three_phase(network.lag_cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 0 0 0 {name=l4 sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} 200 60 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 0 0 0 {name=CLEAD model=cap_mim_m3_1 W="tcleval($three_phase(network.lead_cap_side))" L="tcleval($three_phase(network.lead_cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 350 -30 0 0 {name=l6 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 350 30 0 0 {name=l7 sig_type=std_logic lab=lead}
+C {sky130_fd_pr/res_xhigh_po.sym} 350 150 0 0 {name=RLEAD
+W="tcleval($three_phase(network.resistor_width))"
+L="tcleval($three_phase(network.lead_resistor_length))"
+model=res_xhigh_po
 spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -90 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 -60 0 0 {name=l4 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 320 -60 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MNGAIN
-W="tcleval($three_phase(gain.nfet_width))"
-L="tcleval($three_phase(length))"
+mult=1}
+C {devices/lab_pin.sym} 350 120 0 0 {name=l8 sig_type=std_logic lab=lead}
+C {devices/lab_pin.sym} 350 180 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 330 150 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 550 0 0 0 {name=RDIRECT
+W="tcleval($three_phase(network.resistor_width))"
+L="tcleval($three_phase(network.divider_resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 550 -30 0 0 {name=l11 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 550 30 0 1 {name=l12 sig_type=std_logic lab=direct}
+C {devices/lab_pin.sym} 530 0 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 550 150 0 0 {name=RDIVIDER
+W="tcleval($three_phase(network.resistor_width))"
+L="tcleval($three_phase(network.divider_resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 550 120 0 0 {name=l14 sig_type=std_logic lab=direct}
+C {devices/lab_pin.sym} 550 180 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 530 150 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {phase_driver.sym} 900 0 0 0 {name=xdriver_0}
+C {devices/lab_pin.sym} 900 -170 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 750 -110 0 0 {name=l19 sig_type=std_logic lab=lead}
+C {devices/lab_pin.sym} 750 -70 0 0 {name=l20 sig_type=std_logic lab=middle}
+C {devices/lab_pin.sym} 750 -30 0 0 {name=l21 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 750 10 0 0 {name=l22 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 750 50 0 0 {name=l23 sig_type=std_logic lab=rest_n}
+C {devices/lab_pin.sym} 750 90 0 0 {name=l24 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 1050 -110 0 1 {name=l25 sig_type=std_logic lab=drive_na0}
+C {devices/lab_pin.sym} 1050 -70 0 1 {name=l26 sig_type=std_logic lab=drive_pa0}
+C {devices/lab_pin.sym} 1050 -30 0 1 {name=l27 sig_type=std_logic lab=drive_nb0}
+C {devices/lab_pin.sym} 1050 10 0 1 {name=l28 sig_type=std_logic lab=drive_pb0}
+C {phase_driver.sym} 1350 0 0 0 {name=xdriver_1}
+C {devices/lab_pin.sym} 1350 -170 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1350 170 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 -110 0 0 {name=l31 sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} 1200 -70 0 0 {name=l32 sig_type=std_logic lab=middle}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l33 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 1200 10 0 0 {name=l34 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 1200 50 0 0 {name=l35 sig_type=std_logic lab=rest_n}
+C {devices/lab_pin.sym} 1200 90 0 0 {name=l36 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 1500 -110 0 1 {name=l37 sig_type=std_logic lab=drive_na1}
+C {devices/lab_pin.sym} 1500 -70 0 1 {name=l38 sig_type=std_logic lab=drive_pa1}
+C {devices/lab_pin.sym} 1500 -30 0 1 {name=l39 sig_type=std_logic lab=drive_nb1}
+C {devices/lab_pin.sym} 1500 10 0 1 {name=l40 sig_type=std_logic lab=drive_pb1}
+C {phase_driver.sym} 1800 0 0 0 {name=xdriver_2}
+C {devices/lab_pin.sym} 1800 -170 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 170 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1650 -110 0 0 {name=l43 sig_type=std_logic lab=direct}
+C {devices/lab_pin.sym} 1650 -70 0 0 {name=l44 sig_type=std_logic lab=middle}
+C {devices/lab_pin.sym} 1650 -30 0 0 {name=l45 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 1650 10 0 0 {name=l46 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 1650 50 0 0 {name=l47 sig_type=std_logic lab=rest_n}
+C {devices/lab_pin.sym} 1650 90 0 0 {name=l48 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 1950 -110 0 1 {name=l49 sig_type=std_logic lab=drive_nb2}
+C {devices/lab_pin.sym} 1950 -70 0 1 {name=l50 sig_type=std_logic lab=drive_pb2}
+C {devices/lab_pin.sym} 1950 -30 0 1 {name=l51 sig_type=std_logic lab=drive_na2}
+C {devices/lab_pin.sym} 1950 10 0 1 {name=l52 sig_type=std_logic lab=drive_pa2}
+C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MNBIAS
+W="tcleval($three_phase(bias.nfet_width))"
+L="tcleval($three_phase(bias.length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -39,40 +99,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 280 60 0 0 {name=l8 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 320 90 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 60 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 200 0 0 {name=RFB
-W=0.69
-L="tcleval($three_phase(input.feedback_length))"
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l11 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 300 230 0 1 {name=l12 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -60 0 0 {name=MPSA
-W="tcleval($three_phase(splitter.pfet_width))"
-L="tcleval($three_phase(length))"
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 570 -90 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 530 -60 0 0 {name=l15 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 570 -30 0 1 {name=l16 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 570 -60 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 550 60 0 0 {name=MNSA
-W="tcleval($three_phase(splitter.nfet_width))"
-L="tcleval($three_phase(length))"
+C {devices/lab_pin.sym} 120 470 0 1 {name=l53 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 80 500 0 0 {name=l54 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 120 530 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 500 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNBIASWIDE
+W="tcleval($three_phase(bias.wide_nfet_width))"
+L="tcleval($three_phase(bias.length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -84,13 +117,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 570 30 0 1 {name=l18 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 530 60 0 0 {name=l19 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 570 90 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 570 60 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 550 240 0 0 {name=MPINV
-W="tcleval($three_phase(inverter.pfet_width))"
-L="tcleval($three_phase(length))"
+C {devices/lab_pin.sym} 320 470 0 1 {name=l57 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l58 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l59 sig_type=std_logic lab=degenerated}
+C {devices/lab_pin.sym} 320 500 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 650 0 0 {name=RBIAS
+W=0.69
+L="tcleval($three_phase(bias.resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 620 0 0 {name=l61 sig_type=std_logic lab=degenerated}
+C {devices/lab_pin.sym} 300 680 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 650 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 350 0 0 {name=MPBIAS
+W="tcleval($three_phase(bias.pfet_width))"
+L="tcleval($three_phase(bias.length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,31 +144,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 570 210 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 530 240 0 0 {name=l23 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 570 270 0 1 {name=l24 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 570 240 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 550 360 0 0 {name=MNINV
-W="tcleval($three_phase(inverter.nfet_width))"
-L="tcleval($three_phase(length))"
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 570 330 0 1 {name=l26 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 530 360 0 0 {name=l27 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 570 390 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 570 360 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 240 0 0 {name=MPSB
-W="tcleval($three_phase(splitter.pfet_width))"
-L="tcleval($three_phase(length))"
+C {devices/lab_pin.sym} 120 320 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 350 0 0 {name=l65 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 120 380 0 1 {name=l66 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 120 350 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 350 0 0 {name=MPBIASDIODE
+W="tcleval($three_phase(bias.pfet_width))"
+L="tcleval($three_phase(bias.length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,31 +162,19 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 210 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 240 0 0 {name=l31 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l32 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 820 240 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 360 0 0 {name=MNSB
-W="tcleval($three_phase(splitter.nfet_width))"
-L="tcleval($three_phase(length))"
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l34 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 780 360 0 0 {name=l35 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 820 390 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 360 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -60 0 0 {name=MPKA
-W="tcleval($three_phase(keeper.pfet_width))"
-L="tcleval($three_phase(keeper.length))"
+C {devices/lab_pin.sym} 320 320 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 350 0 0 {name=l69 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 320 380 0 1 {name=l70 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 320 350 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 500 0 0 {name=CBIASN model=cap_mim_m3_1 W="tcleval($three_phase(bias.decap_side))" L="tcleval($three_phase(bias.decap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 470 0 0 {name=l72 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 450 530 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 350 0 0 {name=CBIASP model=cap_mim_m3_1 W="tcleval($three_phase(bias.decap_side))" L="tcleval($three_phase(bias.decap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 320 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 450 380 0 0 {name=l75 sig_type=std_logic lab=bias_p}
+C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 0 {name=MPSTART
+W="tcleval($three_phase(start.pfet_width))"
+L="tcleval($three_phase(start.pfet_length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,13 +186,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1070 -90 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1030 -60 0 0 {name=l39 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1070 -30 0 1 {name=l40 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1070 -60 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 60 0 0 {name=MNKA
-W="tcleval($three_phase(keeper.nfet_width))"
-L="tcleval($three_phase(keeper.length))"
+C {devices/lab_pin.sym} 620 320 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 350 0 0 {name=l77 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 620 380 0 1 {name=l78 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 620 350 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MNSTART
+W="tcleval($three_phase(start.nfet_width))"
+L="tcleval($three_phase(start.nfet_length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,13 +204,70 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1070 30 0 1 {name=l42 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1030 60 0 0 {name=l43 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1070 90 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1070 60 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 240 0 0 {name=MPKB
-W="tcleval($three_phase(keeper.pfet_width))"
-L="tcleval($three_phase(keeper.length))"
+C {devices/lab_pin.sym} 620 470 0 1 {name=l80 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l81 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 620 530 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 500 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MNSENSE
+W="tcleval($three_phase(start.sense_width))"
+L="tcleval($three_phase(start.sense_length))"
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l84 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l85 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 820 530 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 500 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1000 400 0 0 {name=RMIDDLETOP
+W=0.69
+L="tcleval($three_phase(middle.resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 370 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 430 0 1 {name=l89 sig_type=std_logic lab=middle}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1000 550 0 0 {name=RMIDDLEBOTTOM
+W=0.69
+L="tcleval($three_phase(middle.resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 520 0 0 {name=l91 sig_type=std_logic lab=middle}
+C {devices/lab_pin.sym} 1000 580 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 550 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 550 0 0 {name=CMIDDLE model=cap_mim_m3_1 W="tcleval($three_phase(middle.decap_side))" L="tcleval($three_phase(middle.decap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 520 0 0 {name=l94 sig_type=std_logic lab=middle}
+C {devices/lab_pin.sym} 1100 580 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 550 0 0 {name=MNREST
+W="tcleval($three_phase(rest.nfet_width))"
+L="tcleval($three_phase(rest.length))"
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 520 0 1 {name=l96 sig_type=std_logic lab=rest_n}
+C {devices/lab_pin.sym} 1280 550 0 0 {name=l97 sig_type=std_logic lab=rest_n}
+C {devices/lab_pin.sym} 1320 580 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 550 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPRESTFEED
+W="tcleval($three_phase(rest.feed_width))"
+L="tcleval($three_phase(rest.feed_length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,31 +279,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1070 210 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1030 240 0 0 {name=l47 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1070 270 0 1 {name=l48 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1070 240 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 360 0 0 {name=MNKB
-W="tcleval($three_phase(keeper.nfet_width))"
-L="tcleval($three_phase(keeper.length))"
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1070 330 0 1 {name=l50 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1030 360 0 0 {name=l51 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1070 390 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1070 360 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 560 0 0 {name=MPTRIP
-W="tcleval($three_phase(limiter.pfet_width))"
-L="tcleval($three_phase(length))"
+C {devices/lab_pin.sym} 1320 370 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l101 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 1320 430 0 1 {name=l102 sig_type=std_logic lab=rest_n}
+C {devices/lab_pin.sym} 1320 400 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MPREST
+W="tcleval($three_phase(rest.pfet_width))"
+L="tcleval($three_phase(rest.length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -246,13 +297,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1070 530 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1030 560 0 0 {name=l55 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1070 590 0 1 {name=l56 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1070 560 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 680 0 0 {name=MNTRIP
-W="tcleval($three_phase(limiter.nfet_width))"
-L="tcleval($three_phase(length))"
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l105 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l106 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 550 0 0 {name=MNRESTFEED
+W="tcleval($three_phase(rest.feed_width))"
+L="tcleval($three_phase(rest.feed_length))"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -264,127 +315,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1070 650 0 1 {name=l58 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1030 680 0 0 {name=l59 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1070 710 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1070 680 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 620 0 0 {name=CTRIP model=cap_mim_m3_1 W="tcleval($three_phase(trip.decap_side))" L="tcleval($three_phase(trip.decap_side))" MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 590 0 0 {name=l62 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1200 650 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 0 0 0 {name=RAA0
-W=0.69
-L="tcleval($three_phase(allpass.short_length))"
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l64 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l65 sig_type=std_logic lab=allpass_a0}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CAA0 model=cap_mim_m3_1 W="tcleval($three_phase(allpass.cap_side))" L="tcleval($three_phase(allpass.cap_side))" MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l67 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l68 sig_type=std_logic lab=allpass_a0}
-C {phase_driver.sym} 1350 300 0 0 {name=xdriver_a0}
-C {devices/lab_pin.sym} 1350 200 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1350 400 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1200 280 0 0 {name=l71 sig_type=std_logic lab=allpass_a0}
-C {devices/lab_pin.sym} 1200 320 0 0 {name=l72 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1500 280 0 1 {name=l73 sig_type=std_logic lab=drive_na0}
-C {devices/lab_pin.sym} 1500 320 0 1 {name=l74 sig_type=std_logic lab=drive_pa0}
-C {sky130_fd_pr/res_xhigh_po.sym} 1550 0 0 0 {name=RAA1
-W=0.69
-L="tcleval($three_phase(allpass.long_length))"
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1550 -30 0 0 {name=l75 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1550 30 0 1 {name=l76 sig_type=std_logic lab=allpass_a1}
-C {devices/lab_pin.sym} 1530 0 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 0 0 0 {name=CAA1 model=cap_mim_m3_1 W="tcleval($three_phase(allpass.cap_side))" L="tcleval($three_phase(allpass.cap_side))" MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1650 -30 0 0 {name=l78 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1650 30 0 0 {name=l79 sig_type=std_logic lab=allpass_a1}
-C {phase_driver.sym} 1600 300 0 0 {name=xdriver_a1}
-C {devices/lab_pin.sym} 1600 200 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1600 400 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1450 280 0 0 {name=l82 sig_type=std_logic lab=allpass_a1}
-C {devices/lab_pin.sym} 1450 320 0 0 {name=l83 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1750 280 0 1 {name=l84 sig_type=std_logic lab=drive_na1}
-C {devices/lab_pin.sym} 1750 320 0 1 {name=l85 sig_type=std_logic lab=drive_pa1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1800 0 0 0 {name=RAA2
-W=0.69
-L="tcleval($three_phase(allpass.middle_length))"
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l86 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l87 sig_type=std_logic lab=allpass_a2}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=CAA2 model=cap_mim_m3_1 W="tcleval($three_phase(allpass.cap_side))" L="tcleval($three_phase(allpass.cap_side))" MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=l89 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=l90 sig_type=std_logic lab=allpass_a2}
-C {phase_driver.sym} 1850 300 0 0 {name=xdriver_a2}
-C {devices/lab_pin.sym} 1850 200 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1850 400 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 280 0 0 {name=l93 sig_type=std_logic lab=allpass_a2}
-C {devices/lab_pin.sym} 1700 320 0 0 {name=l94 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 2000 280 0 1 {name=l95 sig_type=std_logic lab=drive_na2}
-C {devices/lab_pin.sym} 2000 320 0 1 {name=l96 sig_type=std_logic lab=drive_pa2}
-C {sky130_fd_pr/res_xhigh_po.sym} 2050 0 0 0 {name=RAB0
-W=0.69
-L="tcleval($three_phase(allpass.short_length))"
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2050 -30 0 0 {name=l97 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 2050 30 0 1 {name=l98 sig_type=std_logic lab=allpass_b0}
-C {devices/lab_pin.sym} 2030 0 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 0 0 0 {name=CAB0 model=cap_mim_m3_1 W="tcleval($three_phase(allpass.cap_side))" L="tcleval($three_phase(allpass.cap_side))" MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2150 -30 0 0 {name=l100 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 2150 30 0 0 {name=l101 sig_type=std_logic lab=allpass_b0}
-C {phase_driver.sym} 2100 300 0 0 {name=xdriver_b0}
-C {devices/lab_pin.sym} 2100 200 0 0 {name=l102 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2100 400 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1950 280 0 0 {name=l104 sig_type=std_logic lab=allpass_b0}
-C {devices/lab_pin.sym} 1950 320 0 0 {name=l105 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 2250 280 0 1 {name=l106 sig_type=std_logic lab=drive_nb0}
-C {devices/lab_pin.sym} 2250 320 0 1 {name=l107 sig_type=std_logic lab=drive_pb0}
-C {sky130_fd_pr/res_xhigh_po.sym} 2300 0 0 0 {name=RAB1
-W=0.69
-L="tcleval($three_phase(allpass.long_length))"
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2300 -30 0 0 {name=l108 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 2300 30 0 1 {name=l109 sig_type=std_logic lab=allpass_b1}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CAB1 model=cap_mim_m3_1 W="tcleval($three_phase(allpass.cap_side))" L="tcleval($three_phase(allpass.cap_side))" MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -30 0 0 {name=l111 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l112 sig_type=std_logic lab=allpass_b1}
-C {phase_driver.sym} 2350 300 0 0 {name=xdriver_b1}
-C {devices/lab_pin.sym} 2350 200 0 0 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2350 400 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2200 280 0 0 {name=l115 sig_type=std_logic lab=allpass_b1}
-C {devices/lab_pin.sym} 2200 320 0 0 {name=l116 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 2500 280 0 1 {name=l117 sig_type=std_logic lab=drive_nb1}
-C {devices/lab_pin.sym} 2500 320 0 1 {name=l118 sig_type=std_logic lab=drive_pb1}
-C {sky130_fd_pr/res_xhigh_po.sym} 2550 0 0 0 {name=RAB2
-W=0.69
-L="tcleval($three_phase(allpass.middle_length))"
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2550 -30 0 0 {name=l119 sig_type=std_logic lab=outa}
-C {devices/lab_pin.sym} 2550 30 0 1 {name=l120 sig_type=std_logic lab=allpass_b2}
-C {devices/lab_pin.sym} 2530 0 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 0 0 0 {name=CAB2 model=cap_mim_m3_1 W="tcleval($three_phase(allpass.cap_side))" L="tcleval($three_phase(allpass.cap_side))" MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2650 -30 0 0 {name=l122 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 2650 30 0 0 {name=l123 sig_type=std_logic lab=allpass_b2}
-C {phase_driver.sym} 2600 300 0 0 {name=xdriver_b2}
-C {devices/lab_pin.sym} 2600 200 0 0 {name=l124 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2600 400 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2450 280 0 0 {name=l126 sig_type=std_logic lab=allpass_b2}
-C {devices/lab_pin.sym} 2450 320 0 0 {name=l127 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 2750 280 0 1 {name=l128 sig_type=std_logic lab=drive_nb2}
-C {devices/lab_pin.sym} 2750 320 0 1 {name=l129 sig_type=std_logic lab=drive_pb2}
+C {devices/lab_pin.sym} 1520 520 0 1 {name=l108 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 1480 550 0 0 {name=l109 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 1520 580 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 550 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 550 0 0 {name=CRESTN model=cap_mim_m3_1 W="tcleval($three_phase(rest.decap_side))" L="tcleval($three_phase(rest.decap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1650 520 0 0 {name=l112 sig_type=std_logic lab=rest_n}
+C {devices/lab_pin.sym} 1650 580 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 400 0 0 {name=CRESTP model=cap_mim_m3_1 W="tcleval($three_phase(rest.decap_side))" L="tcleval($three_phase(rest.decap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1650 370 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1650 430 0 0 {name=l115 sig_type=std_logic lab=rest_p}
 C {devices/iopin.sym} 40 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -270 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -240 0 0 {name=p3 lab=ref}

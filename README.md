@@ -2,7 +2,7 @@
 
 kadlocksizer sizes injection-locked ring frequency triplers on sky130, and this repository proves it on one block. The block, `tripler`, makes a 1.2 GHz differential clock from a 400 MHz sine. A buffer drives a harmonic generator whose complementary diode-connected clipping devices give class-C currents rich in the third harmonic. Mirrors inject those currents into a three-stage pseudo-differential ring, which locks at three times the reference. The ring is tuned only by its core current, set by a 7-bit current-steering DAC.
 
-The tool measures the injected third-harmonic current, the ring's effective Q and its free-running frequency and current at each corner, and applies the lock-range relation with its margin. The harmonic generator in its decks is the drawn `clipper` cell, with the linear path that cancels most of the clipper's fundamental. Until a front end is chosen, ideal sines from `design/targets.toml` stand in for the reference buffer. Every view reads its sizes from `design/tripler.toml`, which is written by hand until the tool's sizing step exists. The ring, the harmonic generator (`clipper`) and two reference buffer candidates are drawn in xschem: the limiting buffer (`ref_buffer`) and the three-phase buffer (`ref_buffer_three_phase` with its `phase_driver`), which drives three `injector` cells on each stage-1 node. Only the ring is laid out.
+The tool measures the injected third-harmonic current, the ring's effective Q and its free-running frequency and current at each corner, and applies the lock-range relation with its margin. Its decks take the block's front end from the drawn cells: the three-phase reference buffer (`ref_buffer_three_phase` with its three `phase_driver` cells) driving three `injector` cells on each stage-1 node, whose drives lie 120 degrees apart so that each node's fundamental cancels. Every view reads its sizes from `design/tripler.toml`, which is written by hand until the tool's sizing step exists. The limiting buffer (`ref_buffer`) and the clipper with its canceller (`clipper`) are drawn as well, for the front-end study and the tool's second ring. Only the ring is laid out.
 
 ## Set-up and use
 
@@ -23,10 +23,9 @@ The tool itself runs as `kadlocksizer` (or `python -m kadlocksizer`) from the vi
 |---|---|
 | `make report` | `kadlocksizer evaluate`: f0, I_osc, Q and the harmonic currents at each corner of `design/targets.toml`, held and in the locked ring, with the spur, the predicted edges and the margin, in `runs/tool_report.md` |
 | `make proof` | `kadlocksizer proof`: the same predictions against stepped transient sweeps of the ring injected through the harmonic generator, in `runs/proof.md`; exits non-zero at its first miss (`--keep-going` finishes every edge) |
-| `make front-end` | the tool's report with the reference buffer candidate of `design/front_end_limiter.toml` driving the clippers, in `runs/front_end/`; doc/front_end.md reads it |
-| `make front-end-three-phase` | the same with the three-phase candidate of `design/front_end_three_phase.toml` and the drive phases of `design/front_end_three_phase_targets.toml`, in `runs/front_end_three_phase/` |
+| `make front-end` | the tool's report with the limiting buffer of `design/front_end_limiter.toml` driving a clipper and its canceller on each node, in `runs/front_end/`; doc/front_end.md reads it |
 | `make q-check` | `kadlocksizer q-check`: Q against the lock band under ideal injection at f0, and the centre offset against a second simulation, at one corner, in `runs/q_check.md` |
-| `make proof-variant` | the proof on the second ring and clipper pair of `tests/cases/variant_tripler.toml`, in `runs/variant/` |
+| `make proof-variant` | the proof on the second ring and clipper pair of `tests/cases/variant_tripler.toml`, driven by the ideal sines of `tests/cases/variant_targets.toml` (`--stand-in`), in `runs/variant/` |
 | `kadlocksizer layout ring --out FILE` | the Magic Tcl that draws the ring from `design/tripler.toml` |
 
 doc/lock_model.md defines the measurements, and doc/front_end.md records the front-end study.

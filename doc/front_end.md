@@ -1,23 +1,51 @@
 # Front end
 
-The front end turns the 400 MHz reference into the injected currents at the two stage-1 nodes of the ring. It is the reference buffer (`ref_buffer`) and one harmonic generator (`clipper`) on each node, both drawn in xschem from the sizes in design/tripler.toml. This note records the two candidates we drew and ran, how they were judged, and what each missed. No front end has been chosen yet, so the tool still drives the drawn clippers from the ideal stand-in of design/targets.toml.
+The front end turns the 400 MHz reference into the third-harmonic currents injected at the two stage-1 nodes of the ring. We chose a three-phase drive. Each stage-1 node takes three `injector` cells whose drives lie 120 degrees apart, so that their fundamentals cancel whatever the shape of each current and their third harmonics add. The reference buffer `ref_buffer_three_phase`, with three `phase_driver` cells, delivers those drives. These cells take the places of the architecture's `ref_buffer` and `clipper`, and every size comes from design/tripler.toml. This note describes them, records the candidates that we drew and ran, and says how each was judged.
 
-## Harmonic generator
+## Injector
 
-`clipper` holds, for one stage-1 node, a diode-connected nfet and pfet that clip the top and the bottom of the drive, the nfet and pfet mirrors that copy their currents into the node, and the canceller, a complementary transconductor whose gates take the opposite side's drive.
+An injector is the harmonic generator of one drive phase on one node. Its diode-connected nfet and pfet are the clipping devices, and the nfet and pfet mirrors copy their currents into the node as a pull-down and a pull-up. The buffer feeds each clipping device a switched current, so each device conducts for about half of each reference period and the two halves of the injector alternate.
 
 | Port | Direction | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | |
-| `drive_n`, `drive_p` | input | drive of the nfet and the pfet clipping device, each about its own bias |
-| `cancel_n`, `cancel_p` | input | gates of the canceller's nfet and pfet, the opposite side's drive about their biases |
+| `drive_n` | input | current into the nfet clipping device, and its gate |
+| `drive_p` | input | current out of the pfet clipping device, and its gate |
 | `node` | inout | the stage-1 node |
 
-The mirrors have two fingers that share one drain, which halves the junction that each hangs on the stage-1 node (doc/lock_model.md, The heavier injected node). Candidate A below ran with single-finger mirrors, and design/front_end_limiter.toml keeps them so.
+Channels of 0.3 um hold each mirror's ratio over supply and temperature, so the two halves' DC stays balanced at every corner. In a prototype with 0.15 um channels the pfet half's DC moved from 1.9 to 3.9 times the nfet half's over the CI corners, and with 0.3 um from 0.96 to 1.16 times. Each mirror has two fingers that share one drain, which keeps the junction on the stage-1 node small (doc/lock_model.md, The heavier injected node).
 
-`injector` is the same cell without the canceller, with ports `vdd`, `vss`, `drive_n`, `drive_p` and `node`. The three-phase candidate puts three of them on each stage-1 node.
+## Reference buffer
 
-The tool reads the harmonic generator's netlist in every deck. In the earlier tool the same devices were drawn by a template, with an ideal 2 kOhm in series with each clipping device. That resistance belongs to what drives the clipper, so it now sits in the stand-in, which puts it in series with each clipping device, or in the buffer as its output impedance.
+`ref_buffer_three_phase` has the ports `vdd`, `vss`, the reference `ref`, and the twelve drives `drive_na0` to `drive_pb2`, one `drive_n` and one `drive_p` for each injector k of node a and node b.
+
+### RC network
+
+The reference reaches three phase drivers through a passive network. A series resistor with a capacitor to `vss` lags the reference by 60 degrees, a series capacitor with a resistor to `vss` leads it by 60 degrees, and a divider of two equal resistors gives it in phase. Each output is about half the reference. Driver 0 takes the lead, driver 1 the lag and driver 2 the divided reference with its node outputs swapped, so that driver k lags driver 0 by 120 k degrees. We trimmed the two resistors by simulation at tt for 120 degrees between the injected currents.
+
+A change of RC moves the lead and the lag together, by 0.43 radian for each unit of ln RC, and leaves the divided reference alone. The ss_1v62_125c corner raises RC by 31% (resistance 15% and capacitance 14%), which moves the two RC outputs by about 7 degrees against the third. We made the network's impedance low, with resistors of 1.5 to 3.7 kOhm and capacitors of about 100 and 200 fF, so that the drivers' inputs load it by a few percent whatever the corner.
+
+### Phase driver
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | |
+| `wave` | input | the network output of this driver |
+| `middle` | input | half of `vdd`, the gate of the nfet dump |
+| `bias_n`, `bias_p` | input | gates of the tail current sources |
+| `rest_n`, `rest_p` | input | levels that hold idle clipping devices just off, `rest_n` also the gate of the pfet dump |
+| `drive_na`, `drive_pa` | output | the two clipping devices of one injector on node a |
+| `drive_nb`, `drive_pb` | output | the same on node b |
+
+Three inverters of one size square the wave. Each is self-biased by its own feedback resistor and AC-coupled from the one before, so each rests at its own trip point and no offset grows from stage to stage. An earlier form with DC-coupled stages latched on in four of eight mismatch samples at rest. The second inverter gives the square, and the third, AC-coupled from it, the inverted square. A transmission gate delays the square to match.
+
+Two detectors of a high level, inverters with a strong pfet and a weak long nfet, read the square and the inverted square. Each tail current, an nfet source and a pfet source mirrored from `bias_n` and `bias_p`, is steered by three devices: to node a's clipping device while the square is high, to node b's while it is low, and to the rail between the two and at rest, when both detectors read low. While a clipping device is idle, a reset device holds its gate at `rest_n` or `rest_p`, its gate voltage at about a sixtieth of the pulse current, so that the next pulse starts just below threshold. The idle clipping device then carries about 0.3 uA and its mirror under 1 uA.
+
+The paths to node a and node b match, each through the transmission gate or the third inverter, then a detector and, for the nfet tail, one more inverter, so the two nodes see the same delays. Between pulses and at rest no tail current reaches a clipping device. The net rest current of the idle mirrors is under 0.2 uA into each node (runs/tool_report.md), so the free-running ring is the same with the reference off and on apart from the DC term under drive.
+
+### Bias
+
+A beta multiplier of kit devices and a 4 um res_xhigh_po sets about 11 uA in the bias diodes, with a start-up branch that pulls `bias_p` down until `bias_n` rises. Its current changed by 7% over the CI corners in the prototype's buffer runs. The tails carry 1.65 times the bias current. A divider of two long resistors gives `middle`, and two diodes fed from the bias give `rest_n` and `rest_p`. Nothing comes from outside the block but `vdd`, `vss` and the reference.
 
 ## How a candidate is judged
 
@@ -26,6 +54,46 @@ The tool reads the harmonic generator's netlist in every deck. In the earlier to
 - The running fundamental on each stage-1 node against I_osc.
 - The drive into the real clipper and canceller at ss_1v62_125c and 0.36 V, about 0.5 V per side (finding R24). The three-phase candidate switches the clipping devices' currents instead of driving their gates with a sine, so there the voltage at a clipping device is its own gate voltage at the switched current, and what we judge in its place is the third harmonic that the drawn buffer delivers into the real injectors at that corner.
 - The drive within 2% of its final amplitude and 0.5 degree of its final phase within 20 ns of the reference's start (finding R26).
+
+## Results of the three-phase front end
+
+All figures come from `make report`, which runs `kadlocksizer evaluate` on the design's schematics (runs/tool_report.md). Currents are in uA. The running rows are the ring locked at f0 through the buffer and injectors.
+
+| Corner | Reference (V) | Spur (dBc) | Running I1, a / b | Running I1 / I_osc | Running I3, a / b | Meets -22 dBc |
+|---|---|---|---|---|---|---|
+| tt | 0.36 | -55.57 | 0.15 / 0.58 | 0.004 | 17.6 / 17.9 | yes |
+| tt | 0.44 | -53.83 | 0.24 / 0.66 | 0.005 | 17.6 / 17.9 | yes |
+| ss_1v62_125c | 0.36 | -30.92 | 6.91 / 6.70 | 0.048 | 13.5 / 13.8 | yes |
+| ss_1v62_125c | 0.44 | -30.39 | 7.33 / 7.12 | 0.051 | 13.5 / 13.7 | yes |
+| ff_1v98_m40c | 0.36 | -32.27 | 5.13 / 5.53 | 0.045 | 18.4 / 19.2 | yes |
+| ff_1v98_m40c | 0.44 | -31.98 | 5.43 / 5.65 | 0.046 | 18.6 / 19.4 | yes |
+
+| Figure | tt | ss_1v62_125c | ff_1v98_m40c |
+|---|---|---|---|
+| drive settling (ns) | 5.0 | 7.5 | 5.0 |
+| largest drive phase error (degrees) | 0.88 | 9.56 | 10.93 |
+| front-end supply at rest (mA) | 0.350 | 0.251 | 0.589 |
+| front-end supply driven (mA) | 0.456 | 0.410 | 0.537 |
+| held I3 at 0.36 V | 46.4 | 37.1 | 44.6 |
+| predicted half-width at 0.36 V | 13.52% | 9.81% | 15.04% |
+| margin P | 6.35% | 6.98% | 6.90% |
+| centre offset c | -0.04% | -0.44% | +0.39% |
+
+What we read from them:
+
+- The spur meets -20 dBc with at least 10.4 dB to spare in all six cases, with no canceller and no trim at the corners. The buffer limits, so the spur moves by 2 dB or less between the two reference amplitudes.
+- The running fundamental is 0.004 to 0.051 of I_osc on both nodes, and the two nodes carry nearly the same.
+- The held I3 varies by 25% over the corners, and the predicted band reaches P at every corner with room, 9.81% against 6.98% at ss_1v62_125c.
+- The held net DC is within 1.4 uA of the rest current at every corner, so the predicted centre offset is under 0.5%.
+- The drive settles in 5 to 7.5 ns after the reference starts, inside the 20 ns of finding R26.
+- The front end draws 0.456 mA at tt with the reference on, inside the 0.6 mA that the budget gives the buffer and the harmonic generator together, and up to 0.589 mA at ff_1v98_m40c at rest.
+- The drive phase errors are those of the voltages at the nfet clipping devices, whose switched waveforms differ in shape from driver to driver at ss_1v62_125c and ff_1v98_m40c. The injected currents' own phase errors were up to 9 degrees at those corners in the prototype runs.
+- The running I3 is 0.36 to 0.44 of the held I3. In the locked ring each nfet mirror falls into its linear region while its node is near `vss`, and a run at tt showed it sinking 1 to 8 uA there against 55 uA with its node high. The relation uses the held figure.
+
+### The proof through the buffer
+
+`kadlocksizer proof --keep-going --workers 5` (runs/proof.md) ran the stepped sweeps through the drawn buffer and injectors. The upper edges pass, within 1.5% to 18% of the prediction. The lower edges miss, 31.4% to 45.2% off, because the measured band is centred 2.2% to 4.0% below f0 where the tool predicts under 0.5%, and at ff_1v98_m40c the predicted centre lies on the other side of f0. The measured bands are -19.6% to +11.6% at tt, -13.5% to +7.7% at ss_1v62_125c and -20.1% to +15.7% at ff_1v98_m40c, so the ring itself locks well beyond 3% on both sides at each corner. The tool does not yet predict that centre. It stays listed in signoff/pending, and the planted tool faults now run the proof and the Q check on the tool's second ring, which passes both without them.
+
 
 ## Candidate A: limiting buffer
 
@@ -67,61 +135,25 @@ What we read from them:
 - The drive settles in 32.5 to 35 ns at tt and ff_1v98_m40c, over the 20 ns of finding R26. Its DC level at the clipping devices drifts while the coupling capacitors charge through the bias resistors, since the clipping devices rectify.
 - The front end draws up to 0.83 mA at ff_1v98_m40c, over the 0.6 mA that the budget gives the buffer and the harmonic generator together.
 
-## Candidate C: three-phase drive
+## The first three-phase driver
 
-Each stage-1 node takes three injectors whose drives lie 120 degrees apart, and node b's are node a's inverted. The three fundamentals then cancel by symmetry whatever the shape of each injector's current, in the held node and in the swinging one alike, because every pulse meets the node at the same phase of its 1.2 GHz swing. The third harmonics add. The second and fourth harmonics cancel as well, so only multiples of the third remain and no canceller is needed.
+The three-phase drive was first drawn with a different buffer, which this note described at commit 0857f4a. Its input inverter and splitter gave two antiphase squares, six first-order all-passes shifted them by 30, 90 and 150 degrees, and each drive switched a long device at the full supply into a clipping device behind a dead zone. At that commit `make front-end-three-phase` gave a spur of -32.8 and -33.0 dBc at tt and -30.4 and -30.1 dBc at ff_1v98_m40c, but the ring did not lock at f0 at ss_1v62_125c at either amplitude, where the held I3 was 7.1 uA and the predicted half-width 2.0% against P of 8.2%. The centre offset was +4.9% at ff_1v98_m40c, and the drive phase errors 9.4 to 21.1 degrees.
 
-The buffer, `ref_buffer_three_phase`, keeps candidate A's input stage, a self-biased inverter on the AC-coupled reference, and splits it into two antiphase squares pulled together by keepers too long to latch while the reference is off. Six passive all-passes, each a resistor from one square and a capacitor from the other, shift the squares by 30, 90 and 150 degrees, which gives the six drives 60 degrees apart. Each drives a `phase_driver`.
+Four changes led from it to the chosen design, each tried in transient runs of the buffer into held nodes from scripts that were not kept, at tt, ss_1v62_125c and ff_1v98_m40c:
 
-- The all-pass wave is coupled onto a limiter that a diode-connected copy biases at its trip point, so that with the reference off every limiter rests there.
-- A low-trip and a high-trip inverter read the limiter. At its trip point both read neither high nor low, and every injector is off at rest. The harmonic generator's rest current is therefore zero, so the free-running ring is the same with the reference off and on, apart from the DC term under drive.
-- Driven, the limiter's square turns on a long pfet that feeds the nfet clipping device for one half period, and a long nfet that drains the pfet clipping device for the other, and the mirrors copy both into the node.
-
-`make front-end-three-phase` builds it from design/front_end_three_phase.toml and runs `kadlocksizer evaluate` with the three drive phases of design/front_end_three_phase_targets.toml. The tool sweeps each injector's nfet and pfet halves apart at the held node, because this buffer drives them with waveforms of their own, and sums the three injectors under the drives that the buffer run delivers.
-
-### Results of candidate C
-
-All figures come from `make front-end-three-phase` (runs/front_end_three_phase/tool_report.md) on the schematic ring. Currents are in uA.
-
-| Corner | Reference (V) | Spur (dBc) | Running I1, a / b | Running I1 / I_osc | Running I3, a / b | Meets -22 dBc |
-|---|---|---|---|---|---|---|
-| tt | 0.36 | -32.82 | 2.76 / 4.78 | 0.038 | 20.3 / 21.2 | yes |
-| tt | 0.44 | -32.95 | 2.70 / 4.84 | 0.039 | 20.2 / 21.3 | yes |
-| ss_1v62_125c | 0.36 | not locked at f0, 474 degrees of drift | 1.93 / 5.81 | 0.043 | 4.8 / 2.5 | no |
-| ss_1v62_125c | 0.44 | not locked at f0, 460 degrees of drift | 1.79 / 5.63 | 0.042 | 4.2 / 2.5 | no |
-| ff_1v98_m40c | 0.36 | -30.44 | 6.93 / 5.47 | 0.061 | 49.3 / 49.1 | yes |
-| ff_1v98_m40c | 0.44 | -30.12 | 6.71 / 5.63 | 0.059 | 49.3 / 49.3 | yes |
-
-| Figure | tt | ss_1v62_125c | ff_1v98_m40c |
-|---|---|---|---|
-| drive settling (ns) | 10.0 | 20.0 | 7.5 |
-| largest drive phase error (degrees) | 9.4 | 21.1 | 11.5 |
-| front-end supply at rest (mA) | 0.203 | 0.133 | 0.394 |
-| front-end supply driven (mA) | 0.422 | 0.326 | 0.581 |
-| held I3 at 0.36 V | 21.1 | 7.1 | 15.4 |
-| predicted half-width at 0.36 V | 6.70% | 2.02% | 5.69% |
-| margin P | 7.89% | 8.20% | 14.00% |
-| centre offset c | -1.02% | -1.22% | +4.91% |
-
-What we read from them:
-
-- Where the ring locks, the symmetry does what it promises. The running fundamental is 0.04 to 0.06 of I_osc against candidate A's 0.10 to 0.42, and the spur meets -20 dBc with 10 to 13 dB to spare with no canceller and no trim. The drive limits, so the spur moves by 0.3 dB or less between the two reference amplitudes.
-- The injected current follows the supply and the process. The long switching devices run at the full supply, so the held I3 at 0.36 V falls from 21.1 uA at tt to 7.1 uA at ss_1v62_125c and the running I3 there to 2.5 to 4.8 uA, and the ring does not lock at f0 at either amplitude. At ff_1v98_m40c the running I3 is 49 uA.
-- The nfet and pfet halves do not balance over the corners. Their net DC is -2.7 uA at tt but +13.9 uA at ff_1v98_m40c, which moves the centre by +4.9% there.
-- Node b keeps 1.7 to 3 times node a's running fundamental at tt and ss_1v62_125c. Its drives pass the splitter's second inverter, and the largest drive phase error is 9.4 degrees at tt and 21.1 degrees at ss_1v62_125c, measured on the voltages at the nfet clipping devices, which the switching distorts.
-- The drive settles within 20 ns at every corner, at ss_1v62_125c only just. The front end draws 0.42 mA at tt, inside the 0.6 mA that the budget gives the buffer and the harmonic generator together, and 0.58 mA at ff_1v98_m40c.
-
-The same cells with the ideal stand-in of three sines 120 degrees apart in place of the buffer (`kadlocksizer evaluate --targets design/front_end_three_phase_targets.toml --netlist build/front_end_three_phase/ring.spice --clipper-netlist build/front_end_three_phase/injector.spice`, runs/front_end_three_phase/stand_in/tool_report.md) leave a spur of -108 to -137 dBc at the three corners, no measurable spur at all. The injectors there were driven by sines through the stand-in's resistance, whose running I3 of 3.0 to 7.5 uA is far below the held 25.1 to 52.5 uA. We have not found why, and the relation uses the held figure.
-
-We tried the phase drivers in three forms before this one, in transient runs of the buffer into held nodes from scripts that were not kept, at tt and for the last form also at ss_1v62_125c and ff_1v98_m40c. Drivers that switched the clipping devices from the limiter directly left the injectors on at rest, with up to 73 uA of net DC into each node, and the two nodes' injectors in different states when the splitter latched. Drivers that read the all-pass wave with skewed inverters, with no limiter, rested off but turned the wave's amplitude into timing and left 6.7 to 10.1 uA of fundamental. A weak bias current that held each clipping device near its threshold sped its turn-on but set a rest current of 11 to 69 uA into each node that changed with the corner.
+- Tail currents from the beta multiplier in place of long devices at the full supply. The held I3 then varied by 10% over the corners in place of a factor of three.
+- Squares from sines. With squares through all-passes the waveform's crossing, not its fundamental, sets each drive's phase, and the crossing follows RC nearly in proportion. The phase errors of that chain reached 13 to 22 degrees at ss_1v62_125c and ff_1v98_m40c, against 3 to 9 degrees with the RC network.
+- Steered tails with resets to a rest level. Switches in the sources of the tail devices stored charge and left the mirrors on for most of each period, and resets to the rails delayed each pulse by 0.4 to 0.5 ns.
+- Self-biased, AC-coupled stages, after the DC-coupled chain latched on at rest in mismatch.
 
 ## What was not run
 
 - The 60-degree drive through two matched all-passes. It was not drawn, because finding R23 leaves each node its whole fundamental under that drive, which the three-phase drive removes.
-- A three-phase driver whose switched currents come from a reference that follows the ring in place of long devices at the full supply. That is the change the ss_1v62_125c figures ask for. The core-current DAC needs such a reference anyway (the architecture's Core-current DAC section), and a copy of it could bias the drivers. A single current shared by each injector's two halves would also hold their net DC. Neither was drawn.
-- No canceller strength other than the one in design/front_end_limiter.toml, and no lock edges through either buffer.
-- No mismatch, no sf or fs corner, and no extracted parasitics.
+- No mismatch run of the drawn cells and no sf or fs corner. A netlist of the same devices without junction areas ran at tt with the kit's mismatch models for eight fixed seeds, from a script that was not kept: every injector stayed under 1 uA at rest, and the driven net DC into a held node was -1 to -11 uA, against -4 uA without mismatch.
+- No corner of the full set beyond the CI corners, no extracted parasitics and no layout of the front end.
+- No supply ramp. Every run starts from the operating point with `vdd` up, so the bias's start-up branch has not been exercised.
+- No canceller on the three-phase injectors. None was needed at the CI corners.
 
 ## Decision
 
-Neither candidate is chosen. Candidate A misses the spur at tt and ff_1v98_m40c. Candidate C meets it with margin at tt and ff_1v98_m40c but does not lock at f0 at ss_1v62_125c, and its centre moves by +4.9% at ff_1v98_m40c. The tool keeps the stand-in as its default drive, and signoff/pending lists the front end with these figures.
+We chose the three-phase front end. It meets the spur with at least 10 dB to spare at both reference amplitudes at the three CI corners, its band at ss_1v62_125c and 0.36 V reaches P with room, and it settles in 5 to 7.5 ns. The tool now takes the harmonic generator from the injector's netlist and the drive from this buffer's netlist by default. Through them the proof misses every lower edge on the band's centre, and the Q check misses by 11.1% on the injectors' load on the stage-1 node (doc/lock_model.md, What the proof found). Both stay in signoff/pending, and the planted tool faults run on the tool's second ring until they pass. Candidate A and the first three-phase driver stay in this note as the record of what did not meet.

@@ -18,7 +18,7 @@ Nothing in this argument needs a tank. It needs a node where the injection and t
 |---|---|
 | f0 | free-running frequency of the ring at the core current, from a transient of the ring alone, over whole periods after it has settled |
 | I_osc | amplitude of the fundamental, at f0, of the current that the oscillator's own devices deliver to one stage-1 node, taken from the same transient |
-| I_inj | amplitude of the third harmonic of the net current that the harmonic generator, the clipper's mirrors and the canceller together, injects into the same stage-1 node, from its transfer curve into a node held at the stage's mean voltage under a sine of the drive amplitude |
+| I_inj | amplitude of the third harmonic of the net current that the harmonic generator injects into the same stage-1 node, from its DC transfer into a node held at the stage's mean voltage under the drive waveforms that the reference buffer delivers, or under a sine of the drive amplitude from the stand-in |
 | Q | (w0 / 2) \|d phi / d w\| of the opened loop with its core node held at the free-running mean voltage, at the frequency w0 where its phase closes |
 | c | fractional shift of the free-running frequency when the change of the net DC term under drive, I0 less the rest current, flows into both stage-1 nodes |
 
@@ -28,11 +28,13 @@ The channel current is the one that belongs in the relation. In the oscillator o
 
 I_inj and I_osc are taken at the same single-ended node, so their ratio does not depend on how the two halves are combined.
 
-The free-running ring already carries the harmonic generator at rest, with its drives at their biases, so its rest current is in f0. Only the change of the DC term under drive moves the band's centre, and c is taken with that change alone. The earlier tool injected the whole of I0, which counts the rest current twice. At ss_1v62_125c the rest current is 5.4 uA of the 12.7 uA (runs/tool_report.md).
+The free-running ring already carries the harmonic generator at rest, with its drives at their biases, so its rest current is in f0. Only the change of the DC term under drive moves the band's centre, and c is taken with that change alone. The earlier tool injected the whole of I0, which counts the rest current twice. With the single-phase clipper and the stand-in, the rest current at ss_1v62_125c was 5.4 uA of the 12.7 uA (runs/tool_report.md at commit 0857f4a). The three-phase front end holds its idle clipping devices just off, and its rest current is under 0.2 uA.
 
 ## Injection through the canceller
 
-The clipper's fundamental is as large as I_osc, and with it the ring is forced rather than pulled: in the first proof it stayed locked 17% below f0 at tt and 30% below at ff_1v98_m40c. The harmonic generator in the tool's decks therefore carries the canceller of the architecture, a complementary transconductor on each stage-1 node whose gates take the opposite side's drive (sizes in design/tripler.toml). Its DC sweep gives the net curve, and the relation uses the net I3. The harmonic generator is the drawn `clipper` cell, and ideal sources still stand in for the reference buffer until its front end is chosen (doc/front_end.md).
+This section describes the single-phase clipper, the design's harmonic generator until the three-phase front end was chosen (doc/front_end.md), which the tool's second ring in tests/cases keeps. The three-phase front end needs no canceller, because its three injectors on each node cancel the fundamental by symmetry.
+
+The clipper's fundamental is as large as I_osc, and with it the ring is forced rather than pulled: in the first proof it stayed locked 17% below f0 at tt and 30% below at ff_1v98_m40c. The harmonic generator in the tool's decks therefore carries the canceller of the architecture, a complementary transconductor on each stage-1 node whose gates take the opposite side's drive (sizes in design/tripler.toml). Its DC sweep gives the net curve, and the relation uses the net I3. In the second ring the harmonic generator is the drawn `clipper` cell, driven by the stand-in's ideal sines.
 
 Because the mirrors' output moves with the swinging node, a canceller matched at the held node does not cancel the running fundamental. The tool therefore also locks the ring at f0 through the harmonic generator, at the smallest and the largest drive in one run, and takes the net I0, I1 and I3 of the channel currents into each stage-1 node over exactly 16 reference periods, with the 400 MHz spur of the stage-3 difference from a coherent FFT of the same window. A window that the record does not cover fails. The report gives the held and the running sets, and the running fundamental against I_osc.
 
@@ -49,7 +51,7 @@ In these runs the core node is held by a voltage source at the free-running ring
 - In the locked ring, Adler's picture holds. The ring's own devices keep delivering I_osc, and the injected current, added at a phase angle to it, supplies the extra charge that each node needs to switch earlier or later. The ring's devices therefore draw from the core much as they do when free-running, and the core voltage, fed by a fixed current into its decoupling capacitor, stays where it was.
 - In the opened loop there is no injection. The replay forces every stage to switch at the drive frequency, so the ring's own devices must carry the whole of the faster or slower charging from the fixed core current. The core voltage then falls as the drive frequency rises, which slows every stage, and that adds a phase lag that grows with frequency. It is a property of the measurement, not of the locked ring.
 
-Our runs show both at tt. Under 13 uA of ideal injection the locked ring's core sat at 1.1773 V at f0, 1.1739 V at the last locked step below (-4.48%) and 1.1761 V at the last locked step above (+4.35%), against a free-running mean of 1.1747 V (runs/q_check.md). In the opened loop with the core fed by its current, it moved from 1.2008 V at -4% to 1.1427 V at +4%, -7.3 mV for each 1% of drive frequency (the run with the fault below, on the template clipper of the previous part).
+Our runs show both at tt. Under 13 uA of ideal injection the locked ring's core sat at 1.1847 V at f0, 1.1818 V at the last locked step below (-4.26%) and 1.1838 V at the last locked step above (+4.14%), against a free-running mean of 1.1822 V (runs/q_check.md, with the three-phase front end at rest). In the opened loop with the core fed by its current, it moved from 1.2008 V at -4% to 1.1427 V at +4%, -7.3 mV for each 1% of drive frequency (the run with the fault below, on the template clipper of the previous part).
 
 ### What the earlier definition did
 
@@ -74,14 +76,14 @@ A step counts as locked when the ring's phase, sampled once per reference period
 | f0 | the `ring_free` testbench run on the same netlist, with the harmonic generator at rest added | tests/test_tool_figures.py | within 1% |
 | I_osc | charge balance at 195 uA: the charge of one rising swing over the swing gives the node's capacitance, and w0 times that and the fundamental of the node voltage gives the current | tests/test_tool_figures.py | within 25% (109.5 uA against 107.8 uA when first run) |
 | Q | three single-pole stages with ideal transconductors, in an AC run and in driven transients, against 3 sqrt(3) / 8 | tests/test_measure.py | within 1% and 2% |
-| Q on the real ring | the lock band under 13 uA of ideal injection at f0, at tt | runs/q_check.md | implied 1.155 against 1.263, -8.6% (below) |
-| c | the phase of the free-running ring with 10 uA of DC into both stage-1 nodes, sampled once per period of a reference at f0 / 3, at tt | runs/q_check.md | +3.561% against +3.558% predicted |
+| Q on the real ring | the lock band under 13 uA of ideal injection at f0, at tt | runs/q_check.md | implied 1.127 against 1.267, -11.1%, a miss (below) |
+| c | the phase of the free-running ring with 10 uA of DC into both stage-1 nodes, sampled once per period of a reference at f0 / 3, at tt | runs/q_check.md | +3.590% against +3.592% predicted |
 | net I0, I1, I3 | curves with a linear path of known slope, where I1 falls by exactly slope times amplitude and I3 and I0 stay as hand-calculated | tests/test_fourier.py | exact |
 | spur | a synthetic record with a 400 MHz tone 20 dB under its carrier, and a record one period short, which must fail | tests/test_locked.py | within 0.01 dB |
 
 Series ammeters in the four drains read 60.3 uA against the channel currents' 100.0 uA on the ring without the clipper, lower as expected from the drains' own capacitive currents. The checks run at tt on the schematic.
 
-The running harmonic currents of the tool report reproduce the transistor-level canceller study of the feasibility runs (19.82 uA of I1 and 12.40 uA of I3 on stage1_a at tt and 0.54 V, against 19.81 uA and 12.41 uA here), which used the same ring, clipper and canceller.
+The running harmonic currents of the tool report reproduce the transistor-level canceller study of the feasibility runs (19.82 uA of I1 and 12.40 uA of I3 on stage1_a at tt and 0.54 V, against 19.81 uA and 12.41 uA here), which used the same ring, clipper and canceller (runs/tool_report.md at commit 0857f4a).
 
 ## Band and margin
 
@@ -93,9 +95,9 @@ and reports the shortfall of the narrower side against P.
 
 ## How the proof runs
 
-The proof (`kadlocksizer proof`, runs/proof.md) drives the ring through the harmonic generator with its canceller from an ideal sine of the corner's own drive, and finds each edge by a stepped, phase-continuous sweep from the predicted centre. Each step is judged over 16 reference periods after 12 settling periods. A first run steps to 1.5 times the predicted edge, and a second goes on to 3 times it only while the ring is still locked, so a sweep stops soon after its first unlocked step. A sweep that ends locked at the cap is unfinished and fails.
+The proof (`kadlocksizer proof`, runs/proof.md) drives the ring through the harmonic generator from the reference buffer's netlist at the corner's own reference amplitude, or from an ideal sine of the corner's own drive with `--stand-in`, and finds each edge by a stepped, phase-continuous sweep from the predicted centre. Each step is judged over 16 reference periods after 12 settling periods. A first run steps to 1.5 times the predicted edge, and a second goes on to 3 times it only while the ring is still locked, so a sweep stops soon after its first unlocked step. A sweep that ends locked at the cap is unfinished and fails.
 
-The cap is 3 times the predicted edge's distance from f0, or 3 times the predicted half-width from the predicted centre where that reaches further. The second form matters where the centre lies well off f0. At ss_1v62_125c the design's band is predicted at +2.22% plus or minus 5.85%. With Q doubled its lower edge is predicted at -0.70%, a cap of 3 times that stops at -2.1%, and our first signoff run saw the patched proof end there unfinished instead of on the comparison, short of the true edge at -4.40%. The bracket is then refined by bisection to 5% of the predicted edge, and the comparison uses its midpoint.
+The cap is 3 times the predicted edge's distance from f0, or 3 times the predicted half-width from the predicted centre where that reaches further. The second form matters where the centre lies well off f0. At ss_1v62_125c the single-phase design's band was predicted at +2.22% plus or minus 5.85%. With Q doubled its lower edge was predicted at -0.70%, a cap of 3 times that stops at -2.1%, and our first signoff run saw the patched proof end there unfinished instead of on the comparison, short of the true edge at -4.40%. The bracket is then refined by bisection to 5% of the predicted edge, and the comparison uses its midpoint.
 
 - Each predicted edge's distance from f0 must agree with the measured one within 30%. A miss prints a line that ends "over the 30% limit".
 - Where the measured band's centre lies more than a tenth of its half-width from f0, the predicted centre must lie on the same side.
@@ -105,7 +107,27 @@ With Q doubled the predicted half-width halves, and a cap of 3 times it still re
 
 ## What the proof found
 
-The harmonic generator is the drawn `clipper` cell, whose devices carry the drain and source areas of the kit's symbols, driven by the ideal stand-in of design/targets.toml. Its mirrors have two fingers that share one drain (below). With it the relation holds within 30% at all six edges of the design and of the variant in tests/cases, at tt, ss_1v62_125c and ff_1v98_m40c.
+### Through the three-phase front end
+
+The design's harmonic generator is three `injector` cells on each stage-1 node, driven by the drawn three-phase buffer (doc/front_end.md). Through them the relation misses every lower edge, and the upper edges pass.
+
+| Corner | Below, measured | Below, error | Above, measured | Above, error | Measured centre | Predicted centre |
+|---|---|---|---|---|---|---|
+| tt | -19.644% | 45.2% | +11.552% | 14.1% | -4.046% | -0.041% |
+| ss_1v62_125c | -13.469% | 31.4% | +7.677% | 18.0% | -2.896% | -0.444% |
+| ff_1v98_m40c | -20.126% | 36.9% | +15.715% | 1.5% | -2.206% | +0.388% |
+
+- The measured half-widths, 15.60%, 10.57% and 17.92%, lie 8% to 19% above the predicted ones. What misses is the centre, 2.2% to 4.0% below f0 in every case, against a prediction within 0.5% of it. At ff_1v98_m40c the centre rule misses as well, since the prediction lies on the other side of f0.
+- Under 13 uA of ideal sinusoidal injection at tt the same ring and front end at rest lock from -4.317% to +4.198% (runs/q_check.md), a band centred within 0.1% of f0. The shift therefore comes with the real injection and not with the ring or the front end's load.
+- The injectors' currents in the locked ring differ from those into the held node. The running I3 is 0.36 to 0.44 of the held I3, the running net DC is 14 to 24 uA against under 1.3 uA held, and an nfet mirror sinks 1 to 8 uA while its node sits near `vss` against 55 uA with the node high (runs/tool_report.md and doc/front_end.md). A net DC of that sign would raise the centre, not lower it, so the DC alone does not explain the shift.
+- A replay of the held-node current through ideal current sources into the same ring at tt, with the front end at rest, locked from about -16.5% to +15.5% of f0 in steps of 1%, and the replay of its third harmonic alone from about -16.5% to +14.5%. Both are centred within 1% of f0 and about as wide as the measured band. The harmonics above the third therefore do not move the centre, and what does is the injectors' dependence on the swinging node, which the held node does not see. That replay ran from a script outside the repository, which was not kept. We have no model of that dependence in the tool yet, and the miss stays listed in signoff/pending (`kadlocksizer:tool:proof_three_phase`).
+- The ring itself locks well beyond 3% on both sides at every corner through the drawn front end.
+
+Until the planted tool faults can run on a design that the proof passes, they run the proof and the Q check on the tool's second ring of tests/cases.
+
+### With the single-phase clipper
+
+Until the three-phase front end was chosen the harmonic generator was the drawn `clipper` cell, whose devices carry the drain and source areas of the kit's symbols, driven by the ideal stand-in of design/targets.toml. Its mirrors had two fingers that share one drain (below). With it the relation held within 30% at all six edges of the design and of the variant in tests/cases, at tt, ss_1v62_125c and ff_1v98_m40c (runs/proof.md at commit 0857f4a and runs/variant/proof.md).
 
 | Ring | tt below | tt above | ss below | ss above | ff below | ff above |
 |---|---|---|---|---|---|---|
@@ -114,7 +136,7 @@ The harmonic generator is the drawn `clipper` cell, whose devices carry the drai
 | variant, measured | -7.364% | +8.701% | -3.091% | +7.071% | -13.748% | +14.687% |
 | variant, error | 4.9% | 1.5% | 7.6% | 14.7% | 4.8% | 7.7% |
 
-- Two edges of the design pass with almost nothing to spare. At ss_1v62_125c below the centre does most of it: the net DC term under drive moves the free-running ring by +2.18%, while the measured band's centre lies at +1.24%, and the lower edge lies only 3.5% from f0. At ff_1v98_m40c above the predicted half-width of 11.17% falls short of the measured 12.74%, and the predicted centre of -1.24% lies on the other side of a measured +0.16%, which the centre rule does not judge because it is within a tenth of the half-width.
+- Two edges of that design passed with almost nothing to spare. At ss_1v62_125c below the centre does most of it: the net DC term under drive moves the free-running ring by +2.18%, while the measured band's centre lies at +1.24%, and the lower edge lies only 3.5% from f0. At ff_1v98_m40c above the predicted half-width of 11.17% falls short of the measured 12.74%, and the predicted centre of -1.24% lies on the other side of a measured +0.16%, which the centre rule does not judge because it is within a tenth of the half-width.
 - The doubled-Q column misses by 29.7% to 1230% at the design's edges. At ss_1v62_125c above it stays just inside the limit, and the patched copy fails at tt below, its first edge.
 - The first proof, with the open core and without the canceller, missed at five of six edges. The proof with the template clipper, whose devices had no junction areas, passed at all twelve edges. The drawn cell with single-finger mirrors missed at ss_1v62_125c below by 30.6%. All three tables are in the history of runs/proof.md.
 
@@ -134,6 +156,8 @@ The Q check with the drawn cell of single-finger mirrors gave an implied Q of 1.
 
 The relation misses when the injected node is heavier than the others, and it holds when the ring is loaded evenly or when a node other than the injected one is heavier. The opened loop's Q therefore follows an uneven ring, and what fails is I_osc as the channel current at a heavier injected node, which grows with that node's capacitance while the band barely moves. We have no definition from theory yet that follows it. Two readings were tried and dropped. A replay of the opened loop that kept each edge's own duration, from a script outside the repository that was not kept, gave Q = 1.48 with and without the 5 fF. The ring devices' current at the node's mid-swing crossing grew by 14% with the 5 fF, against 5% for the I_osc that the band implies. A third trial, the channel current that the stage-1 devices deliver into their node held at its mean voltage while their gates replay the free-running waveforms, came out 2.5 to 2.7 times the I_osc that the band implies, and its ratio to it still moved by 9% across the cases above.
 
-The design therefore keeps the stage-1 node light. The mirrors of the harmonic generator have two fingers that share one drain, which halves the junction that each hangs on the node, and the canceller's widths were solved again for a null at the held node with them. That is good practice on the ring's fastest node in any case, and it brought the check to -8.6%, inside the 10% limit but not far from it. The weakness of the relation stays listed in signoff/pending (`kadlocksizer:tool:heavy_injected_node`), since a harmonic generator that loads the node more would bring the miss back.
+The single-phase design therefore kept the stage-1 node light. The mirrors of the harmonic generator had two fingers that share one drain, which halves the junction that each hangs on the node, and the canceller's widths were solved again for a null at the held node with them. That brought the check to -8.6%, inside the 10% limit but not far from it.
 
-These figures come from `kadlocksizer proof --workers 3 --keep-going`, `make proof-variant` and `make q-check`, whose tables are runs/proof.md, runs/variant/proof.md and runs/q_check.md. The cases of the table were run with `kadlocksizer q-check` on copies made in build/. The stripped clipper had its ad, as, pd, ps, nrd and nrs parameters deleted with sed (`--clipper-netlist build/nojunction/clipper.spice`). The 5 fF capacitors were added with `Cextra` lines inside the copy's clipper subcircuit (build/lincap/clipper.spice) or inside a copy of the ring's subcircuit from each stage-2 and stage-3 node (build/allcap/ring.spice) or from each stage-2 node (build/s2cap/ring.spice) to vss, given with `--netlist`. The two-finger trial set nf=2 on the four devices of a copy of the single-finger clipper (build/fingers/clipper.spice). The held-node trial was a script outside the repository that replayed the saved free-running waveforms of the first four cases.
+The three-phase front end hangs three injectors' mirrors on each stage-1 node, two fingers each, with 16.2 um of mirror width against the single-phase clipper's 9.2 um of mirrors and 2.65 um of canceller. With it `make q-check` gives an implied Q of 1.127 against 1.267, -11.1%, and misses again (runs/q_check.md). The weakness of the relation stays listed in signoff/pending (`kadlocksizer:tool:heavy_injected_node`).
+
+The single-phase figures come from `kadlocksizer proof --workers 3 --keep-going`, `make proof-variant` and `make q-check` at commit 0857f4a, and the three-phase ones from `kadlocksizer proof --keep-going --workers 5` and `make q-check`, whose tables are runs/proof.md, runs/variant/proof.md and runs/q_check.md. The cases of the table were run with `kadlocksizer q-check` on copies made in build/. The stripped clipper had its ad, as, pd, ps, nrd and nrs parameters deleted with sed (`--clipper-netlist build/nojunction/clipper.spice`). The 5 fF capacitors were added with `Cextra` lines inside the copy's clipper subcircuit (build/lincap/clipper.spice) or inside a copy of the ring's subcircuit from each stage-2 and stage-3 node (build/allcap/ring.spice) or from each stage-2 node (build/s2cap/ring.spice) to vss, given with `--netlist`. The two-finger trial set nf=2 on the four devices of a copy of the single-finger clipper (build/fingers/clipper.spice). The held-node trial was a script outside the repository that replayed the saved free-running waveforms of the first four cases.

@@ -1,6 +1,6 @@
 # Tool proof
 
-Made by `kadlocksizer proof --keep-going --targets tests/cases/variant_targets.toml --netlist build/variant/ring.spice --clipper-netlist build/variant/clipper.spice --work build/proof_variant --out runs/variant`. Edges are distances from the free-running frequency f0, in percent.
+Made by `kadlocksizer proof --keep-going --targets tests/cases/variant_targets.toml --netlist build/variant/ring.spice --clipper-netlist build/variant/clipper.spice --stand-in --work build/proof_variant --out runs/variant`. Edges are distances from the free-running frequency f0, in percent.
 Each measured edge is the midpoint of its final bracket. The limit on the error is 30%.
 The doubled-Q column compares the same measured edge with a prediction that uses twice the measured Q.
 
