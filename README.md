@@ -13,7 +13,7 @@ make          # Python environment, schematic netlists, layouts, then signoff ru
 make test     # unit tests, then the same sign-off
 ```
 
-`make test` took about 12 minutes on 8 cores (runs/ci_time.md), most of it in signoff's faults check and the pytest suite.
+`make test` took about 15 minutes on 8 cores (runs/ci_time.md), most of it in signoff's faults check and the pytest suite.
 
 `.ci/run` installs the system packages that are missing, then calls `make test` and prints `signoff/pending`.
 
@@ -26,6 +26,7 @@ The tool itself runs as `kadlocksizer` (or `python -m kadlocksizer`) from the vi
 | `make front-end` | the tool's report with the limiting buffer of `design/front_end_limiter.toml` driving a clipper and its canceller on each node, in `runs/front_end/`; doc/front_end.md reads it |
 | `make q-check` | `kadlocksizer q-check`: Q against the lock band under ideal injection at f0, and the centre offset against a second simulation, at one corner, in `runs/q_check.md` |
 | `make proof-variant` | the proof on the second ring and clipper pair of `tests/cases/variant_tripler.toml`, driven by the ideal sines of `tests/cases/variant_targets.toml` (`--stand-in`), in `runs/variant/` |
+| `make q-check-variant` | the Q check on the same second ring, in `runs/variant/q_check.md`; the planted tool faults run this and the variant's proof |
 | `kadlocksizer layout ring --out FILE` | the Magic Tcl that draws the ring from `design/tripler.toml` |
 
 doc/lock_model.md defines the measurements, and doc/front_end.md records the front-end study.
