@@ -301,3 +301,31 @@ def test_three_phase_network_against_an_ac_run(three_phase_run, tmp_path):
     lead, lag = (math.degrees(np.angle(complex(ac.vector(name)[0]) / complex(ac.vector(NETWORK[2])[0])))
                  for name in NETWORK[:2])
     assert lead == pytest.approx(60, abs=10) and lag == pytest.approx(-60, abs=10)
+
+
+def test_bias_starts_from_a_supply_ramp(tmp_path):
+    """The beta multiplier has a state with no current. From a supply ramp of 1 us with every node at
+    zero, the buffer at rest must reach the bias and the supply current of its operating point."""
+    table = corners.load(ROOT / "signoff" / "tripler.limits.toml")
+    front = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer_three_phase.spice", 0.9, 50.0,
+                             phases=3)
+    values = front.values()
+    jobs = []
+    for name in ("tt", "ss_1v62_125c", "ff_1v98_m40c"):
+        for kind, supply, analysis in (("ramp", "pwl(0 0 1u {vdd})", ".tran 1n 2u 0 1n uic"),
+                                       ("point", "{vdd}", ".tran 1n 10n 0 1n")):
+            deck = "\n".join([
+                f"three-phase buffer at rest, {kind}", corners.header(table[name], "sky130A"),
+                measure.render("front_end.sp.j2", **values), f"Vvdd vdd 0 {supply}", "Vvss vss 0 0",
+                "Vnode_a stage1_a 0 0.53", "Vnode_b stage1_b 0 0.53",
+                measure.render("harmonic_rest.sp.j2", **values),
+                ".save v(xbuffer.bias_n) i(vvdd)", analysis, ".end", ""])
+            jobs.append(runner.Job(f"{name}_{kind}", tmp_path / f"{name}_{kind}", deck))
+    results = runner.run_all(jobs, 3)
+    for name in ("tt", "ss_1v62_125c", "ff_1v98_m40c"):
+        ramp, point = results[f"{name}_ramp"], results[f"{name}_point"]
+        supply = -point.vector("i(vvdd)")[-1]
+        assert supply > 0.1e-3, name
+        assert -ramp.vector("i(vvdd)")[-1] == pytest.approx(supply, rel=0.02), name
+        assert ramp.vector("v(xbuffer.bias_n)")[-1] == pytest.approx(point.vector("v(xbuffer.bias_n)")[-1],
+                                                                     abs=0.005), name
