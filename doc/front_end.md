@@ -149,7 +149,7 @@ Four changes led from it to the chosen design, each tried in transient runs of t
 ## What was not run
 
 - The 60-degree drive through two matched all-passes. It was not drawn, because finding R23 leaves each node its whole fundamental under that drive, which the three-phase drive removes.
-- No mismatch run through the tool, and no sf or fs corner. The drawn buffer and injectors ran into held nodes at tt with the kit's mismatch models for eight fixed seeds, from a script that was not kept. At rest every node took under 1 uA. Driven at 0.4 V, the net DC into a node ranged from -5.9 to +13.3 uA, where the tool's run without mismatch gives 0.04 uA at 0.36 V, I1 reached 10.7 uA against 0.84 uA, and I3 lay between 37.6 and 52.2 uA. A DC of 13 uA moves the centre by about 5% (3.59% for 10 uA in runs/q_check.md), and with c of 5% P would be 13.8%, beyond the 9.8% half-width predicted at ss_1v62_125c. Mismatch at ss_1v62_125c was not run. The front end's mismatch stays listed in signoff/pending.
+- No mismatch run through the tool, and no sf or fs corner. The drawn buffer and injectors ran into held nodes at tt with the kit's mismatch models for eight fixed seeds, from a script that was not kept. At rest every node took under 1 uA. Driven at 0.4 V, the net DC into a node ranged from -5.9 to +13.3 uA, where the tool's run without mismatch gives 0.04 uA at 0.36 V, I1 reached 10.7 uA against 0.84 uA, and I3 lay between 37.6 and 52.2 uA. A DC of 13 uA moves the centre by about 5% (3.59% for 10 uA in runs/q_check.md), and with c of 5% P would be 14.1%, beyond the 9.8% half-width predicted at ss_1v62_125c. Mismatch at ss_1v62_125c was not run. The front end's mismatch stays listed in signoff/pending.
 - No corner of the full set beyond the CI corners, no extracted parasitics and no layout of the front end.
 - The tool's runs start from the operating point with `vdd` up. A test in tests/test_frontend.py ramps `vdd` from zero in 1 us at the three CI corners and finds the buffer's bias and supply current at their operating point's values. A copy of the netlist without the start-up device, run by hand at tt, stayed at 0.06 V on `bias_n`.
 - No canceller on the three-phase injectors. None was needed at the CI corners.
