@@ -13,6 +13,12 @@ SINGLE = ROOT / "build" / "front_end"
 FREQUENCY = 400e6
 
 
+def design_front():
+    """The design's front end, the three-phase buffer driving three injectors on each node."""
+    return measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer_three_phase.spice", 0.9, 50.0,
+                            phases=3)
+
+
 def test_shape_of_a_shifted_cosine_starts_at_its_peak():
     time = np.linspace(0, 20 / FREQUENCY, 20001)
     signal = 0.3 + 0.5 * np.cos(2 * math.pi * FREQUENCY * time - 1.0) + 0.05 * np.cos(6 * math.pi * FREQUENCY * time)
@@ -202,8 +208,7 @@ def test_three_phase_decks_hold_three_injectors_on_each_node():
         assert len([line for line in deck.splitlines()
                     if line.startswith(f"Xinjector_{side}") and line.endswith(f"stage1_{side} injector")]) == 3
     assert "clipper" not in deck and "sin(v(phase) - 2 * 2.0943951023931953)" in deck
-    buffered = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer_three_phase.spice", 0.9, 50.0,
-                                phases=3)
+    buffered = design_front()
     line = next(line for line in measure.render("harmonic_rest.sp.j2", **buffered.values()).splitlines()
                 if line.startswith("Xbuffer"))
     assert line.split()[4:7] == ["drive_na0", "drive_pa0", "drive_na1"] and line.endswith("ref_buffer_three_phase")
@@ -241,8 +246,7 @@ NETWORK = ("v(xbuffer.lead)", "v(xbuffer.lag)", "v(xbuffer.direct)")
 def three_phase_run(tmp_path_factory):
     """The drawn three-phase buffer into held nodes at tt and 0.36 V, saving its RC network's outputs."""
     tt = corners.load(ROOT / "signoff" / "tripler.limits.toml")["tt"]
-    front = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer_three_phase.spice", 0.9, 50.0,
-                             phases=3)
+    front = design_front()
     deck, plan, ends = frontend.buffer_deck(tt, "sky130A", front, 0.53, FREQUENCY, (0.36,))
     deck = deck.replace(".save v(phase)", ".save " + " ".join(NETWORK) + " v(phase)")
     result = runner.run(runner.Job("buffer", tmp_path_factory.mktemp("three_phase"), deck))
@@ -307,8 +311,7 @@ def test_bias_starts_from_a_supply_ramp(tmp_path):
     """The beta multiplier has a state with no current. From a supply ramp of 1 us with every node at
     zero, the buffer at rest must reach the bias and the supply current of its operating point."""
     table = corners.load(ROOT / "signoff" / "tripler.limits.toml")
-    front = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer_three_phase.spice", 0.9, 50.0,
-                             phases=3)
+    front = design_front()
     values = front.values()
     jobs = []
     for name in ("tt", "ss_1v62_125c", "ff_1v98_m40c"):
