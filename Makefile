@@ -2,13 +2,14 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 KIT := sky130A
+export PDK ?= $(KIT)
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 SIZES := design/tripler.toml
 CELLS := ring
 SCHEMATICS := ring injector ref_buffer_three_phase
 NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice)
 
-.PHONY: all views schematics layouts signoff test report proof proof-variant q-check q-check-variant front-end relation clean
+.PHONY: all views schematics layouts signoff test report report-pvt proof proof-variant q-check q-check-variant front-end mismatch sim-time relation clean
 .PRECIOUS: build/layout/%.tcl
 
 all: signoff
@@ -52,6 +53,10 @@ views: schematics layouts
 report: $(NETLISTS) $(VENV)/.installed
 	$(PY) -m kadlocksizer evaluate
 
+report-pvt: $(NETLISTS) $(VENV)/.installed
+	$(PY) -m kadlocksizer evaluate --corners-file signoff/tripler-pvt.limits.toml --corners all \
+		--work build/tool_pvt --out runs/pvt
+
 # TOOL PROOF
 relation: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_lockrange.py
@@ -61,6 +66,14 @@ proof: $(NETLISTS) $(VENV)/.installed
 
 q-check: $(NETLISTS) $(VENV)/.installed
 	$(PY) -m kadlocksizer q-check
+
+# FRONT END UNDER MISMATCH
+mismatch: $(NETLISTS) $(VENV)/.installed
+	$(PY) -m kadlocksizer mismatch
+
+# SIMULATION TIME
+sim-time: $(NETLISTS) $(VENV)/.installed
+	$(PY) -m kadlocksizer sim-time
 
 # The variant and the limiting buffer's study have a clipper with its canceller on each node.
 SINGLE_PHASE := ring clipper ref_buffer
