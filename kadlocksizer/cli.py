@@ -37,7 +37,7 @@ def _say(text):
 def _front(args):
     from kadlocksizer import evaluate
 
-    targets = evaluate.load_targets(args.targets)
+    targets = evaluate.with_corners(evaluate.load_targets(args.targets), args.corners_file, args.corners)
     return targets, evaluate.front_end(targets, args.clipper_netlist, None if args.stand_in else args.buffer_netlist)
 
 
@@ -49,9 +49,9 @@ def _measured(args, work):
 
 
 def command_evaluate(args):
-    from kadlocksizer import evaluate
+    from kadlocksizer import evaluate, frontend
 
-    _, _, reports = _measured(args, args.work)
+    _, front, reports = _measured(args, args.work)
     command = " ".join(["kadlocksizer", *args.argv])
     _write(Path(args.out) / "tool_report.csv", evaluate.report_csv(reports))
     _write(Path(args.out) / "tool_report.md", evaluate.report_markdown(reports, command))
@@ -62,6 +62,18 @@ def command_evaluate(args):
                 if not run.locked]
     if unlocked:
         _say(f"kadlocksizer: the ring does not lock at f0 through the harmonic generator at {', '.join(unlocked)}")
+
+    # The stand-in has no reference source.
+    if front.buffer_netlist is None:
+        return
+    misses = {report.corner: frontend.reference_current_miss(report.corner, report.buffer.reference_current)
+              for report in reports}
+    missed = [corner for corner, line in misses.items() if line]
+    for corner in missed:
+        _say(misses[corner])
+    if missed:
+        raise frontend.ReferenceCurrentError(f"the mean current out of the reference source exceeds its limit at "
+                                             f"{', '.join(missed)}")
 
 
 def command_proof(args):
@@ -96,6 +108,32 @@ def command_q_check(args):
          f"{outcome.centre.measured:+.3%} against {outcome.centre.predicted:+.3%}; the Q check passed")
 
 
+def command_mismatch(args):
+    from kadlocksizer import mismatch
+
+    targets, front = _front(args)
+    workers = args.workers or targets["tool.workers"]
+    results = mismatch.run(targets, front, args.netlist, targets["tool.corners"], args.samples, workers, args.work,
+                           _say)
+    command = " ".join(["kadlocksizer", *args.argv])
+    _write(Path(args.out) / "mismatch.csv", mismatch.report_csv(results))
+    _write(Path(args.out) / "mismatch.md", mismatch.report_markdown(results, targets, command))
+    _say(f"kadlocksizer: {args.samples} seeds at {', '.join(result.corner for result in results)} changed the devices")
+
+
+def command_sim_time(args):
+    from kadlocksizer import simtime
+
+    if args.corners:
+        raise simtime.SimTimeError("sim-time times one corner, named by --corner")
+    targets, front = _front(args)
+    run, load, difference = simtime.time_corner(targets, front, args.netlist, args.corner, args.report,
+                                                args.core_current, args.f0, args.length, args.work)
+    command = " ".join(["kadlocksizer", *args.argv])
+    _write(Path(args.work) / "sim_time.csv", simtime.report_csv(run, load, difference, command))
+    print(simtime.summary(run, load, difference), flush=True)
+
+
 def tool_arguments(command, work):
     command.add_argument("--targets", default="design/targets.toml")
     command.add_argument("--netlist", default="build/xschem/ring.spice")
@@ -104,6 +142,9 @@ def tool_arguments(command, work):
                          help="the reference buffer that drives the harmonic generator")
     command.add_argument("--stand-in", action="store_true",
                          help="drive the harmonic generator from the ideal sines of the targets instead of a buffer")
+    command.add_argument("--corners-file", help="the corners file in place of the targets' tool.corners_file")
+    command.add_argument("--corners", nargs="+", metavar="NAME",
+                         help="the corners in place of the targets' tool.corners; all is every corner of the file")
     command.add_argument("--work", default=work)
     command.add_argument("--out", default="runs")
 
@@ -137,6 +178,25 @@ def parser():
     q_check = commands.add_parser("q-check", help="check Q and the centre offset against second simulations")
     tool_arguments(q_check, "build/q_check")
     q_check.set_defaults(run=command_q_check)
+
+    mismatch = commands.add_parser("mismatch", help="run the locked front end under the kit's mismatch models "
+                                                    "with fixed seeds")
+    tool_arguments(mismatch, "build/mismatch")
+    mismatch.add_argument("--samples", type=int, default=8, help="seeds 1 to this count at each corner")
+    mismatch.add_argument("--workers", type=int, default=0)
+    mismatch.set_defaults(run=command_mismatch, out="runs/mismatch",
+                          corners=["tt", "ss_1v62_125c", "ss_1v62_m40c", "ff_1v98_m40c"])
+
+    sim_time = commands.add_parser("sim-time", help="time the ring locked through the front end, in CPU seconds "
+                                                    "per simulated ns")
+    tool_arguments(sim_time, "build/sim_time")
+    sim_time.add_argument("--corner", default="tt")
+    sim_time.add_argument("--report", default="runs/tool_report.csv",
+                          help="the tool report that gives the corner's core current and f0")
+    sim_time.add_argument("--core-current", type=float, help="in amperes, in place of the report's")
+    sim_time.add_argument("--f0", type=float, help="in hertz, in place of the report's")
+    sim_time.add_argument("--length", type=float, default=100.0, help="simulated ns")
+    sim_time.set_defaults(run=command_sim_time)
 
     ci_time = commands.add_parser("ci-time", help="write each signoff check's seconds as CSV")
     ci_time.add_argument("--report", default="build/signoff/tripler/report.json")

@@ -77,6 +77,25 @@ def load_targets(path):
     return targets
 
 
+def with_corners(targets, corners_file=None, names=None):
+    """The targets with a corners file and corner names of the command line in place of their own. The
+    name all stands for every corner of the file."""
+    targets = dict(targets)
+    if corners_file:
+        targets["tool.corners_file"] = str(corners_file)
+    if not names:
+        return targets
+    if "all" in names:
+        if len(names) > 1:
+            raise TargetError("the corner name all stands for every corner, so it takes no other name")
+        names = list(corners_module.load(targets["tool.corners_file"]))
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise TargetError(f"the corner list names {', '.join(twice)} twice")
+    targets["tool.corners"] = list(names)
+    return targets
+
+
 @dataclass
 class CornerReport:
     corner: str
@@ -250,6 +269,8 @@ COLUMNS = [
      else r.buffer.rest_supply * 1e3),
     ("front_end_supply_driven_ma", "{:.3f}", lambda r: None if r.buffer.rest_supply is None
      else max(drive.supply for drive in r.buffer.drives) * 1e3),
+    ("reference_current_ua", "{:.3f}", lambda r: None if r.buffer.reference_current is None
+     else r.buffer.reference_current * 1e6),
     ("rest_ua", "{:.2f}", lambda r: r.rest * 1e6),
     ("i0_ua", "{:.2f}", lambda r: r.own.i0 * 1e6),
     ("i1_ua", "{:.2f}", lambda r: abs(r.own.i1) * 1e6),
@@ -303,7 +324,8 @@ def report_markdown(reports, command):
         *(["The reference buffer drives the harmonic generator into held stage-1 nodes. The drive is the",
            "fundamental at one clipping device's input, its phase error the largest distance of a drive's",
            "fundamental from its place against the first, and the front end's supply current includes the",
-           "mirrors."]
+           "mirrors. The settling is that of the slowest drive. The reference current is the largest magnitude",
+           "of the mean current out of the reference source, at rest and at each reference amplitude."]
           if reports[0].buffer.settle_ns is not None else
           ["The ideal stand-in of the targets file drives the harmonic generator in place of the reference buffer."]),
         *(["Each node has three injectors driven 120 degrees apart, and I0, I1 and I3 are those of their",

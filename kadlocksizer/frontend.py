@@ -6,6 +6,7 @@ import numpy as np
 
 from kadlocksizer import corners as corners_module
 from kadlocksizer import locked, measure, proof, runner
+from kadlocksizer.errors import ToolError
 from kadlocksizer.measure import MeasureError
 
 REST_PERIODS = 8
@@ -28,6 +29,19 @@ DRIVE_PHASES = {
 # Settling of the drive after the reference starts: within these of its final amplitude and phase
 SETTLED_AMPLITUDE = 0.02
 SETTLED_PHASE_DEGREES = 0.5
+# The nfet and pfet drives of both nodes, of which the slowest sets the settling
+SETTLING_DRIVES = {
+    1: tuple(f"v(drive_{kind}{side})" for side in "ab" for kind in "np"),
+    3: tuple(f"v(drive_{kind}{side}{k})" for side in "ab" for kind in "np" for k in range(3)),
+}
+# The reference source and the far end of its series resistance
+REFERENCE_VECTORS = ("v(reference)", "v(ref)")
+# Largest mean current out of the reference source, in amperes, at rest or under drive
+REFERENCE_CURRENT_LIMIT = 1e-6
+
+
+class ReferenceCurrentError(ToolError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -42,6 +56,7 @@ class Drive:
     shapes: tuple = ()
     phase_error: float = 0.0
     pfet_shapes: tuple = ()
+    reference_current: float = None
 
     def node_shapes(self):
         """The drive of each of one node's injectors over one period, on the first drive's time axis."""
@@ -58,26 +73,54 @@ class BufferRun:
     rest_supply: float
     drives: list
     settle_ns: float
+    rest_reference_current: float = None
+    reference_current: float = None
 
 
-def settling(time, signal, frequency, start, stop):
+def settling(time, signal, frequency, start, stop, name="the drive"):
     """Time from start until the fundamental, taken over each period, stays within SETTLED_AMPLITUDE of its
     final amplitude and SETTLED_PHASE_DEGREES of its final phase."""
     periods = int(round((stop - start) * frequency))
     if periods < 2:
-        raise MeasureError("the driven record is shorter than two reference periods")
+        raise MeasureError(f"the driven record of {name} is shorter than two reference periods")
     values = [measure.coherent_spectrum(time, signal, frequency, start + index / frequency, 1, SHAPE_POINTS)[1]
               for index in range(periods)]
     final = values[-1]
     if abs(final) == 0:
-        raise MeasureError("the drive has no fundamental at the end of the record")
+        raise MeasureError(f"{name} has no fundamental at the end of the record")
     settled = 0
     for index, value in enumerate(values):
         amplitude = abs(abs(value) / abs(final) - 1)
         phase = abs(math.degrees(np.angle(value / final)))
         if amplitude > SETTLED_AMPLITUDE or phase > SETTLED_PHASE_DEGREES:
             settled = index + 1
+
+    # The last period is the final value itself, so settling there means no settling within the record.
+    if settled >= periods - 1:
+        raise MeasureError(f"{name} has not settled before the last of the {periods} reference periods of "
+                           f"its record")
     return settled / frequency
+
+
+def slowest_settling(time, result, names, frequency, start, stop):
+    """The settling of the slowest of the named drives."""
+    return max(settling(time, result.vector(name), frequency, start, stop, name) for name in names)
+
+
+def reference_current(time, result, resistance, frequency, start, periods):
+    """Mean current out of the reference source over whole reference periods from start."""
+    drop = result.vector(REFERENCE_VECTORS[0]) - result.vector(REFERENCE_VECTORS[1])
+    return float(measure.coherent_spectrum(time, drop, frequency, start, periods)[0].real) / resistance
+
+
+def reference_current_miss(corner, current):
+    """A line for a corner whose mean current out of the reference source exceeds the limit, else None."""
+    if current is None or not math.isfinite(current):
+        raise ReferenceCurrentError(f"{corner}: the mean current out of the reference source is unknown")
+    if abs(current) <= REFERENCE_CURRENT_LIMIT:
+        return None
+    return (f"evaluate miss: the mean current out of the reference source at {corner} is {current * 1e6:+.3f} uA, "
+            f"beyond the {REFERENCE_CURRENT_LIMIT * 1e6:g} uA limit")
 
 
 def shape_of(time, signal, frequency, start, periods, reference=None):
@@ -109,15 +152,20 @@ def phase_error(time, result, phases, frequency, start, periods):
 
 
 def saved_vectors(phases):
-    return sorted(set(DRIVE_NODES[phases].values()) | set(DRIVE_PHASES[phases])
-                  | {f"v(drive_pa{k})" for k in range(3) if phases == 3})
+    return sorted(set(DRIVE_NODES[phases].values()) | set(DRIVE_PHASES[phases]) | set(SETTLING_DRIVES[phases])
+                  | set(REFERENCE_VECTORS))
 
 
-def buffer_deck(corner, kit, front, node_voltage, reference_frequency, references):
+def buffer_plan(reference_frequency, references):
+    """The reference's schedule, at rest and then at each amplitude, and the index of each segment's end."""
     segments = [proof.Segment(REST_PERIODS, 0.0, 0.0)]
     segments += [proof.Segment(SETTLE_PERIODS + WINDOW_PERIODS, 0.0, 0.0, judged=True) for _ in references]
     plan = proof.schedule(3 * reference_frequency, segments)
-    ends = np.cumsum([segment.periods for segment in segments])
+    return plan, np.cumsum([segment.periods for segment in segments])
+
+
+def buffer_deck(corner, kit, front, node_voltage, reference_frequency, references):
+    plan, ends = buffer_plan(reference_frequency, references)
     amplitudes = (0.0,) + tuple(references)
     deck = measure.render(
         "buffer_run.sp.j2", corner=corner, header=corners_module.header(corner, kit), **front.values(),
@@ -127,7 +175,8 @@ def buffer_deck(corner, kit, front, node_voltage, reference_frequency, reference
     return deck, plan, ends
 
 
-def analyse_buffer(result, plan, ends, reference_frequency, references, phases=1):
+def analyse_buffer(result, plan, ends, reference_frequency, references, front):
+    phases = front.phases
     time = result.vector("time")
     proof.check_reference(time, result.vector("v(phase)"), plan.samples)
     supply = -result.vector("i(vvdd)")
@@ -140,6 +189,8 @@ def analyse_buffer(result, plan, ends, reference_frequency, references, phases=1
 
     rest_start, rest_stop = plan.samples[ends[0] // 2], plan.samples[ends[0]]
     rest = {key: mean(result.vector(name), rest_start, rest_stop) for key, name in nodes.items()}
+    rest_current = reference_current(time, result, front.source_resistance, reference_frequency, rest_start,
+                                     ends[0] - ends[0] // 2)
     drives = []
     for reference, (first, last) in zip(references, plan.windows):
         start, stop = plan.samples[first], plan.samples[last]
@@ -158,10 +209,14 @@ def analyse_buffer(result, plan, ends, reference_frequency, references, phases=1
             shapes=shapes,
             pfet_shapes=pfet_shapes,
             phase_error=phase_error(time, result, phases, reference_frequency, start, WINDOW_PERIODS),
+            reference_current=reference_current(time, result, front.source_resistance, reference_frequency,
+                                                start, last - first),
         ))
-    settle = settling(time, first_drive, reference_frequency, plan.samples[ends[0]], plan.samples[ends[1]])
+    settle = slowest_settling(time, result, SETTLING_DRIVES[phases], reference_frequency, plan.samples[ends[0]],
+                              plan.samples[ends[1]])
+    largest = max(abs(current) for current in [rest_current, *(drive.reference_current for drive in drives)])
     return BufferRun(rest=rest, rest_supply=mean(supply, rest_start, rest_stop), drives=drives,
-                     settle_ns=settle * 1e9)
+                     settle_ns=settle * 1e9, rest_reference_current=rest_current, reference_current=largest)
 
 
 def stand_in(front, references):
@@ -193,4 +248,4 @@ def buffer_run(corner, kit, front, node_voltage, reference_frequency, references
         raise MeasureError("the buffer run needs at least one reference amplitude")
     deck, plan, ends = buffer_deck(corner, kit, front, node_voltage, reference_frequency, references)
     result = runner.run(runner.Job("buffer", Path(folder), deck))
-    return analyse_buffer(result, plan, ends, reference_frequency, references, front.phases)
+    return analyse_buffer(result, plan, ends, reference_frequency, references, front)

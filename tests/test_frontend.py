@@ -79,9 +79,10 @@ def test_settling_of_a_record_too_short_fails():
 
 def test_garbled_buffer_run_fails_with_a_message(tmp_path):
     result = runner.Result("buffer", tmp_path, "garbled", {"time": np.linspace(0, 1e-7, 100)})
-    deck, plan, ends = frontend.buffer_deck(*buffer_inputs())
+    inputs = buffer_inputs()
+    deck, plan, ends = frontend.buffer_deck(*inputs)
     with pytest.raises(runner.SimulationError, match="wrote no vector 'v\\(phase\\)'"):
-        frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,))
+        frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,), inputs[2])
 
 
 def buffer_inputs():
@@ -99,9 +100,10 @@ def test_buffer_run_without_a_reference_fails(tmp_path):
 def test_drive_amplitude_against_a_least_squares_fit(tmp_path):
     """Second computation: a least-squares fit of the fundamental and third harmonic to the simulator's own
     time points over the last 16 reference periods, with no resampling and no FFT."""
-    deck, plan, ends = frontend.buffer_deck(*buffer_inputs())
+    inputs = buffer_inputs()
+    deck, plan, ends = frontend.buffer_deck(*inputs)
     result = runner.run(runner.Job("buffer", tmp_path, deck))
-    run = frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,))
+    run = frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,), inputs[2])
     time = result.vector("time")
     first, last = plan.windows[0]
     inside = (time >= plan.samples[first]) & (time <= plan.samples[last])
@@ -250,7 +252,7 @@ def three_phase_run(tmp_path_factory):
     deck, plan, ends = frontend.buffer_deck(tt, "sky130A", front, 0.53, FREQUENCY, (0.36,))
     deck = deck.replace(".save v(phase)", ".save " + " ".join(NETWORK) + " v(phase)")
     result = runner.run(runner.Job("buffer", tmp_path_factory.mktemp("three_phase"), deck))
-    return tt, front, plan, result, frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,), 3)
+    return tt, front, plan, result, frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,), front)
 
 
 def least_squares(result, plan):
@@ -332,3 +334,94 @@ def test_bias_starts_from_a_supply_ramp(tmp_path):
         assert -ramp.vector("i(vvdd)")[-1] == pytest.approx(supply, rel=0.02), name
         assert ramp.vector("v(xbuffer.bias_n)")[-1] == pytest.approx(point.vector("v(xbuffer.bias_n)")[-1],
                                                                      abs=0.005), name
+
+
+# REFERENCE CURRENT
+RESISTANCE = 50.0
+
+
+def reference_record(current, periods=20):
+    """The reference sine and the far end of its series resistance, with a mean current out of the source
+    and a ripple at the fundamental and the third harmonic that averages out over whole periods."""
+    time = np.linspace(0, periods / FREQUENCY, periods * 400 + 1)
+    angle = 2 * math.pi * FREQUENCY * time
+    reference = 0.9 + 0.4 * np.sin(angle)
+    flowing = current + 20e-6 * np.sin(angle) + 5e-6 * np.cos(3 * angle)
+    vectors = {"time": time, "v(reference)": reference, "v(ref)": reference - RESISTANCE * flowing}
+    return runner.Result("buffer", Path("."), "", vectors)
+
+
+@pytest.mark.parametrize("current, misses", [(1.01e-6, True), (0.99e-6, False), (-1.01e-6, True)])
+def test_reference_current_against_its_limit(current, misses):
+    result = reference_record(current)
+    measured = frontend.reference_current(result.vector("time"), result, RESISTANCE, FREQUENCY, 2 / FREQUENCY, 16)
+    assert measured == pytest.approx(current, rel=1e-3)
+    line = frontend.reference_current_miss("tt", measured)
+    assert (line is not None) == misses
+    if misses:
+        assert "at tt" in line and f"{current * 1e6:+.3f} uA" in line
+
+
+def test_reference_current_of_a_window_past_the_record_fails():
+    result = reference_record(0.5e-6, periods=10)
+    with pytest.raises(measure.MeasureError, match="covers 8.00 of the 16 periods"):
+        frontend.reference_current(result.vector("time"), result, RESISTANCE, FREQUENCY, 2 / FREQUENCY, 16)
+
+
+def test_unknown_reference_current_fails():
+    with pytest.raises(frontend.ReferenceCurrentError, match="unknown"):
+        frontend.reference_current_miss("tt", None)
+    with pytest.raises(frontend.ReferenceCurrentError, match="unknown"):
+        frontend.reference_current_miss("tt", math.nan)
+
+
+def buffer_record(plan, ends, currents):
+    """A buffer run with every drive a settled cosine at its phase and the mean current out of the reference
+    source at currents[k] through segment k, the rest first. Each current holds until two periods into the
+    next segment, so that no step falls in a measured window."""
+    time = np.linspace(0, plan.samples[-1] + 1 / FREQUENCY, (ends[-1] + 1) * 200 + 1)
+    angle = 2 * math.pi * FREQUENCY * time
+    steps = plan.samples[ends[:-1] + 2]
+    flowing = np.asarray(currents)[np.searchsorted(steps, time, side="right")]
+    reference = 0.9 + 0.4 * np.sin(angle)
+    vectors = {"time": time, "v(phase)": angle, "i(vvdd)": np.full(time.size, -1e-3),
+               "v(reference)": reference, "v(ref)": reference - RESISTANCE * flowing}
+    for name in frontend.SETTLING_DRIVES[3]:
+        ideal = frontend.DRIVE_PHASES[3][name.replace("drive_p", "drive_n")]
+        vectors[name] = 0.5 + 0.3 * np.cos(angle + math.radians(ideal))
+    return runner.Result("buffer", Path("."), "", vectors)
+
+
+@pytest.mark.parametrize("currents", [(0.2e-6, 0.5e-6, -1.5e-6), (0.2e-6, -1.5e-6, 0.5e-6),
+                                      (-1.5e-6, 0.5e-6, 0.2e-6)])
+def test_reference_current_of_a_buffer_run_is_the_largest_magnitude(currents):
+    plan, ends = frontend.buffer_plan(FREQUENCY, (0.36, 0.44))
+    front = measure.FrontEnd(XSCHEM / "injector.spice", XSCHEM / "ref_buffer_three_phase.spice", 0.9, RESISTANCE,
+                             phases=3)
+    run = frontend.analyse_buffer(buffer_record(plan, ends, currents), plan, ends, FREQUENCY, (0.36, 0.44), front)
+    assert run.rest_reference_current == pytest.approx(currents[0], rel=1e-3)
+    assert [drive.reference_current for drive in run.drives] == pytest.approx(list(currents[1:]), rel=1e-3)
+    assert run.reference_current == pytest.approx(1.5e-6, rel=1e-3)
+    assert run.settle_ns == 0.0
+
+
+def test_reference_current_against_a_least_squares_fit(three_phase_run):
+    """Second computation on the drawn three-phase buffer: the mean of the drop across the series resistance
+    from a least-squares fit to the simulator's own time points, at rest and in the driven window."""
+    _, front, plan, result, run = three_phase_run
+    time = result.vector("time")
+    drop = result.vector("v(reference)") - result.vector("v(ref)")
+
+    def mean_current(first, last):
+        inside = (time >= plan.samples[first]) & (time <= plan.samples[last])
+        angle = 2 * math.pi * FREQUENCY * time[inside]
+        basis = np.column_stack([np.ones(angle.size), np.cos(angle), np.sin(angle), np.cos(3 * angle),
+                                 np.sin(3 * angle)])
+        fit, *_ = np.linalg.lstsq(basis, drop[inside], rcond=None)
+        return fit[0] / front.source_resistance
+
+    rest = mean_current(frontend.REST_PERIODS // 2, frontend.REST_PERIODS)
+    driven = mean_current(*plan.windows[0])
+    assert run.rest_reference_current == pytest.approx(rest, rel=0.01, abs=1e-9)
+    assert run.drives[0].reference_current == pytest.approx(driven, rel=0.01, abs=1e-9)
+    assert run.reference_current == pytest.approx(max(abs(rest), abs(driven)), rel=0.01, abs=1e-9)
