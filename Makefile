@@ -53,9 +53,11 @@ views: schematics layouts
 report: $(NETLISTS) $(VENV)/.installed
 	$(PY) -m kadlocksizer evaluate
 
+PVT_WORKERS ?= 6
+
 report-pvt: $(NETLISTS) $(VENV)/.installed
 	$(PY) -m kadlocksizer evaluate --corners-file signoff/tripler-pvt.limits.toml --corners all \
-		--work build/tool_pvt --out runs/pvt
+		--corner-workers $(PVT_WORKERS) --work build/tool_pvt --out runs/pvt
 
 # TOOL PROOF
 relation: $(VENV)/.installed

@@ -142,6 +142,26 @@ The Design review of the tripler plan lists its findings by round, each with a f
      - medium
      - The drive must be within 2% of its final amplitude and 0.5 degree of its final phase within 20 ns of the reference's start.
      - The settling rows of the buffer runs in ``runs/front_end/tool_report.md`` and ``runs/tool_report.md``, measured on the drive at the clipping device: 15 to 35 ns for the limiting buffer and 5 to 7.5 ns for the chosen three-phase buffer.
+   * - R27 The squaring stages collapse at 1.62 V and -40 C, so ss_1v62_m40c neither locks nor meets the spur
+     - At ss_1v62_m40c the self-biased squarers rest at 0.745 V, the level detectors never switch, I3 falls to 11.94 uA, the drive takes 30 ns, the ring does not lock at 0.36 V and the spur is -17.9 dBc at 0.44 V.
+     - high
+     - The tool evaluates the front end at every corner of the full set, ss_1v62_m40c becomes a CI corner, and the squarers, delay stages and bias are sized until the drive, I3/I1, settling and band hold at the 1.62 V, -40 C corners.
+     - ``make report-pvt`` (``runs/pvt/tool_report.md``) at all thirteen corners, on the squaring stages whose pfets rest at a replica's gate voltage. ss_1v62_m40c settles in 20 ns, holds 24.8 uA of I3 and gives -40.8 and -40.0 dBc. Still open and listed in ``signoff/pending``: at 1.62 V and -40 C the stages rest above the detectors' trip, so the tails inject at rest, ff_1v62_m40c does not lock at f0, and the band falls under P at ss_1v62_m40c, tt_1v62_m40c and ff_1v62_m40c.
+   * - R28 The front end alone uses the whole simulation-time budget
+     - The buffer and six injectors ran at 0.8 to 1.0 s per simulated ns at the tool's 5 ps step, over the 0.6 s/ns that the budget gives the whole extracted block.
+     - medium
+     - The front end counts in the budget, and the first schematic tripler is timed on a 100 ns locked run at the benches' step.
+     - ``make sim-time`` (``runs/ci_time.md``): the schematic ring locked through the redrawn front end runs at 0.461 s/ns at tt at the benches' step without the model load. The whole block is not built, so the budget stays open in ``signoff/pending``.
+   * - R29 The reference pin is DC-coupled and the network loads the source directly
+     - The divider leg of the RC network draws 0.26 to 0.36 mA of DC from the 50 ohm source, and the network hangs on the source with no buffer.
+     - medium
+     - ``ref`` is AC-coupled and a linear buffer with a low output impedance drives the network. Its current counts in the supply budget, and the mean current out of the reference source stays under 1 uA at every corner.
+     - The reference-current column of ``runs/pvt/tool_report.md``: under 1 nA at all thirteen corners, where the front end before the change drew 300 uA at tt. ``kadlocksizer evaluate`` fails a corner over 1 uA, and a test shows that a copy with the coupling capacitor shorted fails. The buffer takes about 0.10 mA at tt, and the front end 0.65 mA driven there, over the 0.6 mA that the budget gives it (``doc/front_end.md``).
+   * - R30 Poly resistors are flat over temperature in the combined library
+     - res_xhigh_po of 0.69 by 10 um at tt reads 31.52 and 31.49 kOhm at 27 and 125 C from the combined library, against 31.53 and 27.79 kOhm from the kit's ngspice library, because ngspice 45 drops the coefficients of the voltage-dependent body.
+     - high
+     - The tool simulates with the coefficients and checks them on one resistor; signoff's gap is a pending row starting with 'tool:'; the network and the bias are made to hold with them.
+     - ``tests/test_corners.py`` (the one-resistor deck at -40, 27 and 125 C against the coefficients by hand, and a copy of the tool without them, which fails). ``kadlocksizer:signoff:resistor_temperature`` in ``signoff/pending``. ``make report-pvt`` with the network's and the bias's series pairs of res_xhigh_po and res_high_po: drive phase error 4.9 to 9.7 degrees at every corner.
 
 Cases from the second review
 ============================

@@ -38,6 +38,8 @@ def _front(args):
     from kadlocksizer import evaluate
 
     targets = evaluate.with_corners(evaluate.load_targets(args.targets), args.corners_file, args.corners)
+    if getattr(args, "corner_workers", 0):
+        targets["tool.workers"] = args.corner_workers
     return targets, evaluate.front_end(targets, args.clipper_netlist, None if args.stand_in else args.buffer_netlist)
 
 
@@ -167,6 +169,7 @@ def parser():
 
     evaluate = commands.add_parser("evaluate", help="measure the ring and clipper at each corner and predict the band")
     tool_arguments(evaluate, "build/tool")
+    evaluate.add_argument("--corner-workers", type=int, default=0, help="corners evaluated at once, in place of the targets' tool.workers")
     evaluate.set_defaults(run=command_evaluate)
 
     proof = commands.add_parser("proof", help="compare predicted lock edges with stepped transient sweeps")

@@ -70,17 +70,34 @@ BUFFER_KEYS = {
 
 THREE_PHASE_KEYS = {
     "length": "length",
+    "input.cap_side": "side",
+    "input.resistor_length": "resistor",
+    "input.feedback_length": "resistor",
+    "input.nfet_width": "nfet_width",
+    "input.nfet_fingers": "fingers",
+    "input.pfet_width": "pfet_width",
+    "input.pfet_fingers": "fingers",
+    "input.pfet_cap_side": "side",
+    "input.pfet_bias_length": "resistor",
     "network.resistor_width": "resistor",
-    "network.lag_resistor_length": "resistor",
+    "network.lag_xhigh_length": "resistor",
+    "network.lag_high_length": "resistor",
     "network.lag_cap_side": "side",
-    "network.lead_resistor_length": "resistor",
+    "network.lead_xhigh_length": "resistor",
+    "network.lead_high_length": "resistor",
     "network.lead_cap_side": "side",
+    "network.divider_cap_side": "side",
     "network.divider_resistor_length": "resistor",
+    "first.nfet_width": "nfet_width",
+    "first.pfet_width": "pfet_width",
+    "first.feedback_length": "resistor",
+    "first.pfet_bias_length": "resistor",
     "stage.nfet_width": "nfet_width",
     "stage.pfet_width": "pfet_width",
     "stage.input_cap_side": "side",
     "stage.cap_side": "side",
     "stage.feedback_length": "resistor",
+    "stage.pfet_bias_length": "resistor",
     "delay.nfet_width": "nfet_width",
     "delay.pfet_width": "pfet_width",
     "detector.strong_pfet_width": "pfet_width",
@@ -99,15 +116,23 @@ THREE_PHASE_KEYS = {
     "bias.wide_nfet_width": "nfet_width",
     "bias.pfet_width": "pfet_width",
     "bias.length": "length",
-    "bias.resistor_length": "resistor",
+    "bias.xhigh_length": "resistor",
+    "bias.high_length": "resistor",
     "bias.decap_side": "side",
+    "tail_filter.resistor_length": "resistor",
+    "tail_filter.decap_side": "side",
+    "stage_bias.pfet_width": "pfet_width",
+    "stage_bias.count": "fingers",
+    "stage_bias.feed_length": "resistor",
+    "stage_bias.decap_side": "side",
     "start.pfet_width": "pfet_width",
     "start.pfet_length": "length",
     "start.nfet_width": "nfet_width",
     "start.nfet_length": "length",
     "start.sense_width": "nfet_width",
     "start.sense_length": "length",
-    "middle.resistor_length": "resistor",
+    "middle.top_length": "resistor",
+    "middle.bottom_length": "resistor",
     "middle.decap_side": "side",
     "rest.nfet_width": "nfet_width",
     "rest.pfet_width": "pfet_width",
@@ -161,6 +186,13 @@ def _check(value, key, kind, rules, where):
     return float(value)
 
 
+def _fingers(values, key):
+    """The finger count of a width: its own, as `nfet_fingers` for `nfet_width`, or else its group's."""
+    group, _, name = key.rpartition(".")
+    own = f"{group}.{name.removesuffix('width')}fingers"
+    return values.get(own, values.get(f"{group}.fingers"))
+
+
 def load(path, kit="sky130A"):
     rules = kit_rules(kit)
     where = str(path)
@@ -175,10 +207,10 @@ def load(path, kit="sky130A"):
         for key, kind in keys.items():
             values[key] = _check(_lookup(table, f"{cell}.{key}", where), f"{cell}.{key}", kind, rules, where)
         for key, value in values.items():
-            group, _, name = key.rpartition(".")
-            if name.endswith("_width") and f"{group}.fingers" in values:
-                finger = value / values[f"{group}.fingers"]
-                if finger < rules[name.replace("width", "min_width")]:
+            kind, fingers = keys[key], _fingers(values, key)
+            if kind.endswith("_width") and fingers is not None:
+                finger = value / fingers
+                if finger < rules[kind.replace("width", "min_width")]:
                     raise SizeError(f"{where}: key '{cell}.{key}' gives fingers of {finger:g} um, "
                                     f"below the kit's minimum width")
     return sizes

@@ -33,15 +33,13 @@ def test_include_is_a_path_from_the_project_root(monkeypatch, tmp_path):
         corners.load(PVT)
 
 
-def test_missing_included_file_fails(edited):
-    path = edited(PVT, r"^include = .*$", 'include = "signoff/nofile.limits.toml"')
-    with pytest.raises(corners.CornerError, match="nofile.limits.toml is missing"):
-        corners.load(path, ROOT)
-
-
-def test_garbled_include_fails(edited):
-    path = edited(PVT, r"^include = .*$", "include = 3")
-    with pytest.raises(corners.CornerError, match="include should name a file"):
+@pytest.mark.parametrize("include, message", [
+    ('include = "signoff/nofile.limits.toml"', "nofile.limits.toml is missing"),
+    ("include = 3", "include should name a file"),
+])
+def test_missing_or_garbled_include_fails(edited, include, message):
+    path = edited(PVT, r"^include = .*$", include)
+    with pytest.raises(corners.CornerError, match=message):
         corners.load(path, ROOT)
 
 
@@ -52,15 +50,14 @@ def test_file_that_includes_itself_fails(edited, tmp_path):
 
 
 # DUPLICATES
-def test_corner_defined_in_both_files_fails(edited):
-    path = edited(PVT, r'^name = "tt_1v62_m40c"', 'name = "tt"')
-    with pytest.raises(corners.CornerError, match="corner tt is defined twice"):
-        corners.load(path, ROOT)
-
-
-def test_corner_defined_twice_in_one_file_fails(edited):
-    path = edited(LIMITS, r'^name = "ff_1v98_m40c"', 'name = "ss_1v62_125c"')
-    with pytest.raises(corners.CornerError, match="corner ss_1v62_125c is defined twice"):
+@pytest.mark.parametrize("source, pattern, name", [
+    ("pvt", r'^name = "tt_1v62_m40c"', "tt"),
+    ("limits", r'^name = "ff_1v98_m40c"', "ss_1v62_125c"),
+])
+def test_corner_defined_twice_fails(edited, source, pattern, name):
+    """A name given again in the including file, and one given twice within one file."""
+    path = edited(PVT if source == "pvt" else LIMITS, pattern, f'name = "{name}"')
+    with pytest.raises(corners.CornerError, match=f"corner {name} is defined twice"):
         corners.load(path, ROOT)
 
 
@@ -71,7 +68,7 @@ def test_all_is_every_corner_of_the_file(monkeypatch):
     chosen = evaluate.with_corners(targets, PVT, ["all"])
     assert chosen["tool.corners_file"] == str(PVT)
     assert chosen["tool.corners"] == own_names(LIMITS) + own_names(PVT)
-    assert targets["tool.corners"] == ["tt", "ss_1v62_125c", "ff_1v98_m40c"]
+    assert targets["tool.corners"] == ["tt", "ss_1v62_125c", "ss_1v62_m40c", "ff_1v98_m40c"]
     named = evaluate.with_corners(targets, None, ["ff_1v98_m40c", "tt"])
     assert named["tool.corners"] == ["ff_1v98_m40c", "tt"] and named["tool.corners_file"] == targets["tool.corners_file"]
 

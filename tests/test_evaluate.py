@@ -13,7 +13,7 @@ LIMITS = ROOT / "signoff" / "tripler.limits.toml"
 def test_committed_targets_load():
     targets = evaluate.load_targets(TARGETS)
     assert targets["ring.frequency"] == 1.2e9
-    assert targets["tool.corners"] == ["tt", "ss_1v62_125c", "ff_1v98_m40c"]
+    assert targets["tool.corners"] == ["tt", "ss_1v62_125c", "ss_1v62_m40c", "ff_1v98_m40c"]
 
 
 def test_missing_target_is_named(edited):

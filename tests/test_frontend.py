@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ XSCHEM = ROOT / "build" / "xschem"
 # The limiting buffer's study, with a clipper and its canceller on each node
 SINGLE = ROOT / "build" / "front_end"
 FREQUENCY = 400e6
+CI_CORNERS = ("tt", "ss_1v62_125c", "ss_1v62_m40c", "ff_1v98_m40c")
 
 
 def design_front():
@@ -242,6 +244,8 @@ def test_a_pfet_half_with_drives_of_its_own_adds_to_the_nfet_half():
 
 
 NETWORK = ("v(xbuffer.lead)", "v(xbuffer.lag)", "v(xbuffer.direct)")
+# The input buffer that drives the network
+NETWORK_INPUT = "v(xbuffer.network_in)"
 
 
 @pytest.fixture(scope="module")
@@ -250,7 +254,7 @@ def three_phase_run(tmp_path_factory):
     tt = corners.load(ROOT / "signoff" / "tripler.limits.toml")["tt"]
     front = design_front()
     deck, plan, ends = frontend.buffer_deck(tt, "sky130A", front, 0.53, FREQUENCY, (0.36,))
-    deck = deck.replace(".save v(phase)", ".save " + " ".join(NETWORK) + " v(phase)")
+    deck = deck.replace(".save v(phase)", ".save " + " ".join(NETWORK + (NETWORK_INPUT,)) + " v(phase)")
     result = runner.run(runner.Job("buffer", tmp_path_factory.mktemp("three_phase"), deck))
     return tt, front, plan, result, frontend.analyse_buffer(result, plan, ends, FREQUENCY, (0.36,), front)
 
@@ -286,7 +290,9 @@ def test_three_phase_drive_against_a_least_squares_fit(three_phase_run):
 
 def test_three_phase_network_against_an_ac_run(three_phase_run, tmp_path):
     """Second simulation of the buffer's linear part: an AC run of the same buffer at rest gives each RC
-    network output's gain at 400 MHz, against its fundamental in the transient at the smallest reference."""
+    network output's gain at 400 MHz against the input buffer's output, against the same ratio of
+    fundamentals in the transient at the smallest reference. The ratio leaves out the input buffer's
+    compression at 0.36 V, which is about 5% at tt."""
     tt, front, plan, result, _ = three_phase_run
     values = front.values()
     deck = "\n".join([
@@ -296,16 +302,15 @@ def test_three_phase_network_against_an_ac_run(three_phase_run, tmp_path):
         "Vreference reference 0 dc 0.9 ac 1", "Rreference reference ref 50",
         f"Xbuffer vdd vss ref {values['buffer_ports']} {values['buffer_cell']}",
         measure.render("three_phase_injectors.sp.j2", **values),
-        ".save " + " ".join(NETWORK), f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", ".end", ""])
+        ".save " + " ".join(NETWORK + (NETWORK_INPUT,)), f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", ".end", ""])
     ac = runner.run(runner.Job("network", tmp_path, deck))
     phasor = least_squares(result, plan)
-    gains = {name: abs(complex(ac.vector(name)[0])) for name in NETWORK}
+    gains = {name: complex(ac.vector(name)[0]) / complex(ac.vector(NETWORK_INPUT)[0]) for name in NETWORK}
     for name in NETWORK:
-        assert abs(phasor(name)) / 0.36 == pytest.approx(gains[name], rel=0.05), name
-    # The three outputs are about half the reference, 60 degrees on either side of the direct one.
-    assert all(0.35 < gain < 0.65 for gain in gains.values())
-    lead, lag = (math.degrees(np.angle(complex(ac.vector(name)[0]) / complex(ac.vector(NETWORK[2])[0])))
-                 for name in NETWORK[:2])
+        assert abs(phasor(name) / phasor(NETWORK_INPUT)) == pytest.approx(abs(gains[name]), rel=0.05), name
+    # The three outputs are about half the buffer's output, 60 degrees on either side of the direct one.
+    assert all(0.35 < abs(gain) < 0.65 for gain in gains.values())
+    lead, lag = (math.degrees(np.angle(gains[name] / gains[NETWORK[2]])) for name in NETWORK[:2])
     assert lead == pytest.approx(60, abs=10) and lag == pytest.approx(-60, abs=10)
 
 
@@ -316,7 +321,7 @@ def test_bias_starts_from_a_supply_ramp(tmp_path):
     front = design_front()
     values = front.values()
     jobs = []
-    for name in ("tt", "ss_1v62_125c", "ff_1v98_m40c"):
+    for name in CI_CORNERS:
         for kind, supply, analysis in (("ramp", "pwl(0 0 1u {vdd})", ".tran 1n 2u 0 1n uic"),
                                        ("point", "{vdd}", ".tran 1n 10n 0 1n")):
             deck = "\n".join([
@@ -327,7 +332,7 @@ def test_bias_starts_from_a_supply_ramp(tmp_path):
                 ".save v(xbuffer.bias_n) i(vvdd)", analysis, ".end", ""])
             jobs.append(runner.Job(f"{name}_{kind}", tmp_path / f"{name}_{kind}", deck))
     results = runner.run_all(jobs, 3)
-    for name in ("tt", "ss_1v62_125c", "ff_1v98_m40c"):
+    for name in CI_CORNERS:
         ramp, point = results[f"{name}_ramp"], results[f"{name}_point"]
         supply = -point.vector("i(vvdd)")[-1]
         assert supply > 0.1e-3, name
@@ -425,3 +430,24 @@ def test_reference_current_against_a_least_squares_fit(three_phase_run):
     assert run.rest_reference_current == pytest.approx(rest, rel=0.01, abs=1e-9)
     assert run.drives[0].reference_current == pytest.approx(driven, rel=0.01, abs=1e-9)
     assert run.reference_current == pytest.approx(max(abs(rest), abs(driven)), rel=0.01, abs=1e-9)
+
+
+def test_design_draws_no_dc_from_the_reference(three_phase_run):
+    """The reference is AC-coupled inside the buffer, so the drawn design draws under the limit."""
+    *_, run = three_phase_run
+    assert frontend.reference_current_miss("tt", run.reference_current) is None
+
+
+def test_shorted_coupling_capacitor_fails_the_reference_check(tmp_path):
+    """A copy of the drawn buffer with its coupling capacitor shorted gives the reference source a DC path
+    into the input buffer's bias, which the check must catch."""
+    netlist = (XSCHEM / "ref_buffer_three_phase.spice").read_text()
+    shorted, count = re.subn(r"^XCREF (\S+) (\S+) .*$", r"RCREF \1 \2 1", netlist, flags=re.M)
+    assert count == 1
+    copy = tmp_path / "ref_buffer_three_phase.spice"
+    copy.write_text(shorted)
+    tt = corners.load(ROOT / "signoff" / "tripler.limits.toml")["tt"]
+    front = measure.FrontEnd(XSCHEM / "injector.spice", copy, 0.9, 50.0, phases=3)
+    run = frontend.buffer_run(tt, "sky130A", front, 0.53, FREQUENCY, (0.36,), tmp_path / "run")
+    assert run.reference_current > frontend.REFERENCE_CURRENT_LIMIT
+    assert "reference" in frontend.reference_current_miss("tt", run.reference_current)

@@ -91,27 +91,16 @@ def test_garbled_core_current_fails(edited, value, message):
         simtime.report_row(path, "tt")
 
 
-def test_garbled_f0_fails(edited):
-    path = edited(REPORT, r"^(tt,220\.89),1\.1993", r"\1,1.19x3")
-    with pytest.raises(simtime.SimTimeError, match="f0_ghz of corner tt is not a number"):
-        simtime.report_row(path, "tt")
-
-
-def test_short_row_fails(edited):
-    path = edited(REPORT, r"^tt,.*$", "tt,220.89")
-    with pytest.raises(simtime.SimTimeError, match="f0_ghz of corner tt is not a number"):
-        simtime.report_row(path, "tt")
-
-
-def test_report_without_the_column_fails(edited):
-    path = edited(REPORT, r"^corner,core_current_ua,f0_ghz", "corner,core_current_ua,f0")
-    with pytest.raises(simtime.SimTimeError, match="no column f0_ghz"):
-        simtime.report_row(path, "tt")
-
-
-def test_report_with_the_corner_twice_fails(edited):
-    path = edited(REPORT, r"^ss_1v62_125c,", "tt,")
-    with pytest.raises(simtime.SimTimeError, match="2 rows for corner tt"):
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^(tt,220\.89),1\.1993", r"\1,1.19x3", "f0_ghz of corner tt is not a number"),
+    (r"^tt,.*$", "tt,220.89", "f0_ghz of corner tt is not a number"),
+    (r"^corner,core_current_ua,f0_ghz", "corner,core_current_ua,f0", "no column f0_ghz"),
+    (r"^ss_1v62_125c,", "tt,", "2 rows for corner tt"),
+])
+def test_garbled_report_fails(edited, pattern, replacement, message):
+    """A garbled f0, a short row, a missing column and a corner given twice."""
+    path = edited(REPORT, pattern, replacement)
+    with pytest.raises(simtime.SimTimeError, match=message):
         simtime.report_row(path, "tt")
 
 

@@ -9,15 +9,27 @@ C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=wave}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l2 sig_type=std_logic lab=input}
 C {sky130_fd_pr/res_xhigh_po.sym} 100 200 0 0 {name=RIN
 W=0.69
-L="tcleval($three_phase(stage.feedback_length))"
+L="tcleval($three_phase(first.feedback_length))"
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 170 0 0 {name=l3 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 100 230 0 1 {name=l4 sig_type=std_logic lab=input}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 350 0 0 {name=CINP model=cap_mim_m3_1 W="tcleval($three_phase(stage.input_cap_side))" L="tcleval($three_phase(stage.input_cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 320 0 0 {name=l128 sig_type=std_logic lab=wave}
+C {devices/lab_pin.sym} 100 380 0 0 {name=l129 sig_type=std_logic lab=input_p}
+C {sky130_fd_pr/res_xhigh_po.sym} 100 500 0 0 {name=RINP
+W=0.69
+L="tcleval($three_phase(first.pfet_bias_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 470 0 0 {name=l130 sig_type=std_logic lab=stage_p}
+C {devices/lab_pin.sym} 100 530 0 1 {name=l131 sig_type=std_logic lab=input_p}
+C {devices/lab_pin.sym} 80 500 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MPFIRST
-W="tcleval($three_phase(stage.pfet_width))"
+W="tcleval($three_phase(first.pfet_width))"
 L="tcleval($three_phase(length))"
 nf=1
 mult=1
@@ -31,11 +43,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 -60 0 0 {name=l7 sig_type=std_logic lab=input}
+C {devices/lab_pin.sym} 280 -60 0 0 {name=l7 sig_type=std_logic lab=input_p}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l8 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MNFIRST
-W="tcleval($three_phase(stage.nfet_width))"
+W="tcleval($three_phase(first.nfet_width))"
 L="tcleval($three_phase(length))"
 nf=1
 mult=1
@@ -64,6 +76,18 @@ mult=1}
 C {devices/lab_pin.sym} 450 170 0 0 {name=l16 sig_type=std_logic lab=square}
 C {devices/lab_pin.sym} 450 230 0 1 {name=l17 sig_type=std_logic lab=square_in}
 C {devices/lab_pin.sym} 430 200 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 350 0 0 {name=CSQP model=cap_mim_m3_1 W="tcleval($three_phase(stage.cap_side))" L="tcleval($three_phase(stage.cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 320 0 0 {name=l133 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 450 380 0 0 {name=l134 sig_type=std_logic lab=square_p}
+C {sky130_fd_pr/res_xhigh_po.sym} 450 500 0 0 {name=RSQP
+W=0.69
+L="tcleval($three_phase(stage.pfet_bias_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 450 470 0 0 {name=l135 sig_type=std_logic lab=stage_p}
+C {devices/lab_pin.sym} 450 530 0 1 {name=l136 sig_type=std_logic lab=square_p}
+C {devices/lab_pin.sym} 430 500 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=MPSQUARE
 W="tcleval($three_phase(stage.pfet_width))"
 L="tcleval($three_phase(length))"
@@ -79,7 +103,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 -60 0 0 {name=l20 sig_type=std_logic lab=square_in}
+C {devices/lab_pin.sym} 580 -60 0 0 {name=l20 sig_type=std_logic lab=square_p}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l21 sig_type=std_logic lab=square}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MNSQUARE
@@ -148,6 +172,18 @@ mult=1}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l37 sig_type=std_logic lab=inverted}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l38 sig_type=std_logic lab=inverted_in}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 550 0 0 {name=CINVP model=cap_mim_m3_1 W="tcleval($three_phase(stage.cap_side))" L="tcleval($three_phase(stage.cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 520 0 0 {name=l138 sig_type=std_logic lab=square}
+C {devices/lab_pin.sym} 800 580 0 0 {name=l139 sig_type=std_logic lab=inverted_p}
+C {sky130_fd_pr/res_xhigh_po.sym} 800 700 0 0 {name=RINVP
+W=0.69
+L="tcleval($three_phase(stage.pfet_bias_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l140 sig_type=std_logic lab=stage_p}
+C {devices/lab_pin.sym} 800 730 0 1 {name=l141 sig_type=std_logic lab=inverted_p}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l142 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 950 240 0 0 {name=MPINV
 W="tcleval($three_phase(stage.pfet_width))"
 L="tcleval($three_phase(length))"
@@ -163,7 +199,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 970 210 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 930 240 0 0 {name=l41 sig_type=std_logic lab=inverted_in}
+C {devices/lab_pin.sym} 930 240 0 0 {name=l41 sig_type=std_logic lab=inverted_p}
 C {devices/lab_pin.sym} 970 270 0 1 {name=l42 sig_type=std_logic lab=inverted}
 C {devices/lab_pin.sym} 970 240 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 950 360 0 0 {name=MNINV
@@ -552,7 +588,8 @@ C {devices/ipin.sym} 40 -180 0 0 {name=p5 lab=bias_n}
 C {devices/ipin.sym} 40 -150 0 0 {name=p6 lab=bias_p}
 C {devices/ipin.sym} 40 -120 0 0 {name=p7 lab=rest_n}
 C {devices/ipin.sym} 40 -90 0 0 {name=p8 lab=rest_p}
-C {devices/opin.sym} 40 -60 0 0 {name=p9 lab=drive_na}
-C {devices/opin.sym} 40 -30 0 0 {name=p10 lab=drive_pa}
-C {devices/opin.sym} 40 0 0 0 {name=p11 lab=drive_nb}
-C {devices/opin.sym} 40 30 0 0 {name=p12 lab=drive_pb}
+C {devices/ipin.sym} 40 -60 0 0 {name=p9 lab=stage_p}
+C {devices/opin.sym} 40 -30 0 0 {name=p10 lab=drive_na}
+C {devices/opin.sym} 40 0 0 0 {name=p11 lab=drive_pa}
+C {devices/opin.sym} 40 30 0 0 {name=p12 lab=drive_nb}
+C {devices/opin.sym} 40 60 0 0 {name=p13 lab=drive_pb}

@@ -6,81 +6,99 @@ S {}
 E {}
 C {sky130_fd_pr/res_xhigh_po.sym} 100 0 0 0 {name=RLAG
 W="tcleval($three_phase(network.resistor_width))"
-L="tcleval($three_phase(network.lag_resistor_length))"
+L="tcleval($three_phase(network.lag_xhigh_length))"
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=lag_middle}
 C {devices/lab_pin.sym} 100 30 0 1 {name=l2 sig_type=std_logic lab=lag}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 150 0 0 {name=RLAGHIGH
+W="tcleval($three_phase(network.resistor_width))"
+L="tcleval($three_phase(network.lag_high_length))"
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 120 0 0 {name=l116 sig_type=std_logic lab=network_in}
+C {devices/lab_pin.sym} 200 180 0 1 {name=l117 sig_type=std_logic lab=lag_middle}
+C {devices/lab_pin.sym} 180 150 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 30 0 0 {name=CLAG model=cap_mim_m3_1 W="tcleval($three_phase(network.lag_cap_side))" L="tcleval($three_phase(network.lag_cap_side))" MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l4 sig_type=std_logic lab=lag}
 C {devices/lab_pin.sym} 200 60 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 0 0 0 {name=CLEAD model=cap_mim_m3_1 W="tcleval($three_phase(network.lead_cap_side))" L="tcleval($three_phase(network.lead_cap_side))" MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 350 -30 0 0 {name=l6 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 350 -30 0 0 {name=l6 sig_type=std_logic lab=network_in}
 C {devices/lab_pin.sym} 350 30 0 0 {name=l7 sig_type=std_logic lab=lead}
-C {sky130_fd_pr/res_xhigh_po.sym} 350 150 0 0 {name=RLEAD
+C {sky130_fd_pr/res_high_po.sym} 350 150 0 0 {name=RLEAD
 W="tcleval($three_phase(network.resistor_width))"
-L="tcleval($three_phase(network.lead_resistor_length))"
-model=res_xhigh_po
+L="tcleval($three_phase(network.lead_high_length))"
+model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 350 120 0 0 {name=l8 sig_type=std_logic lab=lead}
+C {devices/lab_pin.sym} 350 120 0 0 {name=l8 sig_type=std_logic lab=lead_middle}
 C {devices/lab_pin.sym} 350 180 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 330 150 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 550 0 0 0 {name=RDIRECT
+C {sky130_fd_pr/res_xhigh_po.sym} 450 150 0 0 {name=RLEADX
 W="tcleval($three_phase(network.resistor_width))"
-L="tcleval($three_phase(network.divider_resistor_length))"
+L="tcleval($three_phase(network.lead_xhigh_length))"
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 550 -30 0 0 {name=l11 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 550 30 0 1 {name=l12 sig_type=std_logic lab=direct}
-C {devices/lab_pin.sym} 530 0 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 450 120 0 0 {name=l119 sig_type=std_logic lab=lead}
+C {devices/lab_pin.sym} 450 180 0 1 {name=l120 sig_type=std_logic lab=lead_middle}
+C {devices/lab_pin.sym} 430 150 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 0 0 0 {name=CDIRECT model=cap_mim_m3_1 W="tcleval($three_phase(network.divider_cap_side))" L="tcleval($three_phase(network.divider_cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 550 -30 0 0 {name=l122 sig_type=std_logic lab=network_in}
+C {devices/lab_pin.sym} 550 30 0 0 {name=l123 sig_type=std_logic lab=direct}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 30 0 0 {name=CDIVIDER model=cap_mim_m3_1 W="tcleval($three_phase(network.divider_cap_side))" L="tcleval($three_phase(network.divider_cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 650 0 0 0 {name=l124 sig_type=std_logic lab=direct}
+C {devices/lab_pin.sym} 650 60 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 550 150 0 0 {name=RDIVIDER
-W="tcleval($three_phase(network.resistor_width))"
+W=0.69
 L="tcleval($three_phase(network.divider_resistor_length))"
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 550 120 0 0 {name=l14 sig_type=std_logic lab=direct}
-C {devices/lab_pin.sym} 550 180 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 550 120 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 550 180 0 1 {name=l15 sig_type=std_logic lab=direct}
 C {devices/lab_pin.sym} 530 150 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {phase_driver.sym} 900 0 0 0 {name=xdriver_0}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 900 190 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 750 -110 0 0 {name=l19 sig_type=std_logic lab=lead}
 C {devices/lab_pin.sym} 750 -70 0 0 {name=l20 sig_type=std_logic lab=middle}
-C {devices/lab_pin.sym} 750 -30 0 0 {name=l21 sig_type=std_logic lab=bias_n}
-C {devices/lab_pin.sym} 750 10 0 0 {name=l22 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 750 -30 0 0 {name=l21 sig_type=std_logic lab=tail_bias_n}
+C {devices/lab_pin.sym} 750 10 0 0 {name=l22 sig_type=std_logic lab=tail_bias_p}
 C {devices/lab_pin.sym} 750 50 0 0 {name=l23 sig_type=std_logic lab=rest_n}
 C {devices/lab_pin.sym} 750 90 0 0 {name=l24 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 750 130 0 0 {name=l126 sig_type=std_logic lab=stage_p}
 C {devices/lab_pin.sym} 1050 -110 0 1 {name=l25 sig_type=std_logic lab=drive_na0}
 C {devices/lab_pin.sym} 1050 -70 0 1 {name=l26 sig_type=std_logic lab=drive_pa0}
 C {devices/lab_pin.sym} 1050 -30 0 1 {name=l27 sig_type=std_logic lab=drive_nb0}
 C {devices/lab_pin.sym} 1050 10 0 1 {name=l28 sig_type=std_logic lab=drive_pb0}
 C {phase_driver.sym} 1350 0 0 0 {name=xdriver_1}
 C {devices/lab_pin.sym} 1350 -170 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1350 170 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1350 190 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1200 -110 0 0 {name=l31 sig_type=std_logic lab=lag}
 C {devices/lab_pin.sym} 1200 -70 0 0 {name=l32 sig_type=std_logic lab=middle}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l33 sig_type=std_logic lab=bias_n}
-C {devices/lab_pin.sym} 1200 10 0 0 {name=l34 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l33 sig_type=std_logic lab=tail_bias_n}
+C {devices/lab_pin.sym} 1200 10 0 0 {name=l34 sig_type=std_logic lab=tail_bias_p}
 C {devices/lab_pin.sym} 1200 50 0 0 {name=l35 sig_type=std_logic lab=rest_n}
 C {devices/lab_pin.sym} 1200 90 0 0 {name=l36 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l127 sig_type=std_logic lab=stage_p}
 C {devices/lab_pin.sym} 1500 -110 0 1 {name=l37 sig_type=std_logic lab=drive_na1}
 C {devices/lab_pin.sym} 1500 -70 0 1 {name=l38 sig_type=std_logic lab=drive_pa1}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l39 sig_type=std_logic lab=drive_nb1}
 C {devices/lab_pin.sym} 1500 10 0 1 {name=l40 sig_type=std_logic lab=drive_pb1}
 C {phase_driver.sym} 1800 0 0 0 {name=xdriver_2}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1800 170 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 190 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1650 -110 0 0 {name=l43 sig_type=std_logic lab=direct}
 C {devices/lab_pin.sym} 1650 -70 0 0 {name=l44 sig_type=std_logic lab=middle}
-C {devices/lab_pin.sym} 1650 -30 0 0 {name=l45 sig_type=std_logic lab=bias_n}
-C {devices/lab_pin.sym} 1650 10 0 0 {name=l46 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 1650 -30 0 0 {name=l45 sig_type=std_logic lab=tail_bias_n}
+C {devices/lab_pin.sym} 1650 10 0 0 {name=l46 sig_type=std_logic lab=tail_bias_p}
 C {devices/lab_pin.sym} 1650 50 0 0 {name=l47 sig_type=std_logic lab=rest_n}
 C {devices/lab_pin.sym} 1650 90 0 0 {name=l48 sig_type=std_logic lab=rest_p}
+C {devices/lab_pin.sym} 1650 130 0 0 {name=l128 sig_type=std_logic lab=stage_p}
 C {devices/lab_pin.sym} 1950 -110 0 1 {name=l49 sig_type=std_logic lab=drive_nb2}
 C {devices/lab_pin.sym} 1950 -70 0 1 {name=l50 sig_type=std_logic lab=drive_pb2}
 C {devices/lab_pin.sym} 1950 -30 0 1 {name=l51 sig_type=std_logic lab=drive_na2}
@@ -121,15 +139,24 @@ C {devices/lab_pin.sym} 320 470 0 1 {name=l57 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l58 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l59 sig_type=std_logic lab=degenerated}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 650 0 0 {name=RBIAS
+C {sky130_fd_pr/res_high_po.sym} 300 650 0 0 {name=RBIAS
 W=0.69
-L="tcleval($three_phase(bias.resistor_length))"
+L="tcleval($three_phase(bias.high_length))"
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 620 0 0 {name=l61 sig_type=std_logic lab=degenerated_middle}
+C {devices/lab_pin.sym} 300 680 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 650 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 450 650 0 0 {name=RBIASX
+W=0.69
+L="tcleval($three_phase(bias.xhigh_length))"
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 620 0 0 {name=l61 sig_type=std_logic lab=degenerated}
-C {devices/lab_pin.sym} 300 680 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 650 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 450 620 0 0 {name=l129 sig_type=std_logic lab=degenerated}
+C {devices/lab_pin.sym} 450 680 0 1 {name=l130 sig_type=std_logic lab=degenerated_middle}
+C {devices/lab_pin.sym} 430 650 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 350 0 0 {name=MPBIAS
 W="tcleval($three_phase(bias.pfet_width))"
 L="tcleval($three_phase(bias.length))"
@@ -228,7 +255,7 @@ C {devices/lab_pin.sym} 820 530 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 1000 400 0 0 {name=RMIDDLETOP
 W=0.69
-L="tcleval($three_phase(middle.resistor_length))"
+L="tcleval($three_phase(middle.top_length))"
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -237,7 +264,7 @@ C {devices/lab_pin.sym} 1000 430 0 1 {name=l89 sig_type=std_logic lab=middle}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 1000 550 0 0 {name=RMIDDLEBOTTOM
 W=0.69
-L="tcleval($three_phase(middle.resistor_length))"
+L="tcleval($three_phase(middle.bottom_length))"
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -325,6 +352,129 @@ C {devices/lab_pin.sym} 1650 580 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 400 0 0 {name=CRESTP model=cap_mim_m3_1 W="tcleval($three_phase(rest.decap_side))" L="tcleval($three_phase(rest.decap_side))" MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 370 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1650 430 0 0 {name=l115 sig_type=std_logic lab=rest_p}
+C {sky130_fd_pr/res_xhigh_po.sym} 2150 550 0 0 {name=RTAILN
+W=0.69
+L="tcleval($three_phase(tail_filter.resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2150 520 0 0 {name=l163 sig_type=std_logic lab=tail_bias_n}
+C {devices/lab_pin.sym} 2150 580 0 1 {name=l164 sig_type=std_logic lab=bias_n}
+C {devices/lab_pin.sym} 2130 550 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 550 0 0 {name=CTAILN model=cap_mim_m3_1 W="tcleval($three_phase(tail_filter.decap_side))" L="tcleval($three_phase(tail_filter.decap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 520 0 0 {name=l166 sig_type=std_logic lab=tail_bias_n}
+C {devices/lab_pin.sym} 2300 580 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 2150 400 0 0 {name=RTAILP
+W=0.69
+L="tcleval($three_phase(tail_filter.resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2150 370 0 0 {name=l168 sig_type=std_logic lab=tail_bias_p}
+C {devices/lab_pin.sym} 2150 430 0 1 {name=l169 sig_type=std_logic lab=bias_p}
+C {devices/lab_pin.sym} 2130 400 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 400 0 0 {name=CTAILP model=cap_mim_m3_1 W="tcleval($three_phase(tail_filter.decap_side))" L="tcleval($three_phase(tail_filter.decap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 370 0 0 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2300 430 0 0 {name=l172 sig_type=std_logic lab=tail_bias_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -450 0 0 {name=CREF model=cap_mim_m3_1 W="tcleval($three_phase(input.cap_side))" L="tcleval($three_phase(input.cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -480 0 0 {name=l142 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 200 -420 0 0 {name=l143 sig_type=std_logic lab=buffer_input}
+C {sky130_fd_pr/res_xhigh_po.sym} 350 -450 0 0 {name=RBIN
+W=0.69
+L="tcleval($three_phase(input.resistor_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 350 -480 0 0 {name=l144 sig_type=std_logic lab=buffer_gate}
+C {devices/lab_pin.sym} 350 -420 0 1 {name=l145 sig_type=std_logic lab=buffer_input}
+C {devices/lab_pin.sym} 330 -450 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 500 -450 0 0 {name=RBF
+W=0.69
+L="tcleval($three_phase(input.feedback_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -480 0 0 {name=l147 sig_type=std_logic lab=network_in}
+C {devices/lab_pin.sym} 500 -420 0 1 {name=l148 sig_type=std_logic lab=buffer_gate}
+C {devices/lab_pin.sym} 480 -450 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -450 0 0 {name=CBP model=cap_mim_m3_1 W="tcleval($three_phase(input.pfet_cap_side))" L="tcleval($three_phase(input.pfet_cap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 850 -480 0 0 {name=l158 sig_type=std_logic lab=buffer_gate}
+C {devices/lab_pin.sym} 850 -420 0 0 {name=l159 sig_type=std_logic lab=buffer_gate_p}
+C {sky130_fd_pr/res_xhigh_po.sym} 1000 -450 0 0 {name=RBP
+W=0.69
+L="tcleval($three_phase(input.pfet_bias_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -480 0 0 {name=l160 sig_type=std_logic lab=stage_p}
+C {devices/lab_pin.sym} 1000 -420 0 1 {name=l161 sig_type=std_logic lab=buffer_gate_p}
+C {devices/lab_pin.sym} 980 -450 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MNB
+W="tcleval($three_phase(input.nfet_width))"
+L="tcleval($three_phase(length))"
+nf="tcleval($three_phase(input.nfet_fingers))"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -430 0 1 {name=l150 sig_type=std_logic lab=network_in}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l151 sig_type=std_logic lab=buffer_gate}
+C {devices/lab_pin.sym} 720 -370 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -400 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -550 0 0 {name=MPB
+W="tcleval($three_phase(input.pfet_width))"
+L="tcleval($three_phase(length))"
+nf="tcleval($three_phase(input.pfet_fingers))"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -580 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -550 0 0 {name=l155 sig_type=std_logic lab=buffer_gate_p}
+C {devices/lab_pin.sym} 720 -520 0 1 {name=l156 sig_type=std_logic lab=network_in}
+C {devices/lab_pin.sym} 720 -550 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_xhigh_po.sym} 1850 550 0 0 {name=RSTAGEFEED
+W=0.69
+L="tcleval($three_phase(stage_bias.feed_length))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1850 520 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1850 580 0 1 {name=l133 sig_type=std_logic lab=stage_p}
+C {devices/lab_pin.sym} 1830 550 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 400 0 0 {name=MPSTAGE
+W="tcleval($three_phase(stage_bias.pfet_width))"
+L="tcleval($three_phase(length))"
+nf=1
+mult="tcleval($three_phase(stage_bias.count))"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1870 370 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1830 400 0 0 {name=l137 sig_type=std_logic lab=stage_p}
+C {devices/lab_pin.sym} 1870 430 0 1 {name=l138 sig_type=std_logic lab=stage_p}
+C {devices/lab_pin.sym} 1870 400 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=CSTAGE model=cap_mim_m3_1 W="tcleval($three_phase(stage_bias.decap_side))" L="tcleval($three_phase(stage_bias.decap_side))" MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 370 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2000 430 0 0 {name=l141 sig_type=std_logic lab=stage_p}
 C {devices/iopin.sym} 40 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -270 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -240 0 0 {name=p3 lab=ref}

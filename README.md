@@ -2,7 +2,7 @@
 
 kadlocksizer sizes injection-locked ring frequency triplers on sky130, and this repository proves it on one block. The block, `tripler`, makes a 1.2 GHz differential clock from a 400 MHz sine. A buffer drives a harmonic generator whose complementary diode-connected clipping devices give class-C currents rich in the third harmonic. Mirrors inject those currents into a three-stage pseudo-differential ring, which locks at three times the reference. The ring is tuned only by its core current, set by a 7-bit current-steering DAC.
 
-The tool measures the injected third-harmonic current, the ring's effective Q and its free-running frequency and current at each corner, and applies the lock-range relation with its margin. Its decks take the block's front end from the drawn cells: the three-phase reference buffer (`ref_buffer_three_phase` with its three `phase_driver` cells) driving three `injector` cells on each stage-1 node, whose drives lie 120 degrees apart so that each node's fundamental cancels. Every view reads its sizes from `design/tripler.toml`, which is written by hand until the tool's sizing step exists. The limiting buffer (`ref_buffer`) and the clipper with its canceller (`clipper`) are drawn as well, for the front-end study and the tool's second ring. Only the ring is laid out.
+The tool simulates with the kit's combined library and puts back the temperature coefficients of res_xhigh_po's body, which ngspice drops there. It measures the injected third-harmonic current, the ring's effective Q and its free-running frequency and current at each corner, and applies the lock-range relation with its margin. Its decks take the block's front end from the drawn cells: the three-phase reference buffer (`ref_buffer_three_phase` with its three `phase_driver` cells) driving three `injector` cells on each stage-1 node, whose drives lie 120 degrees apart so that each node's fundamental cancels. The reference enters through a coupling capacitor and an input buffer that drives the buffer's RC network. Every view reads its sizes from `design/tripler.toml`, which is written by hand until the tool's sizing step exists. The limiting buffer (`ref_buffer`) and the clipper with its canceller (`clipper`) are drawn as well, for the front-end study and the tool's second ring. Only the ring is laid out.
 
 ## Set-up and use
 
@@ -17,6 +17,8 @@ make test     # unit tests, then the same sign-off
 
 `.ci/run` installs the system packages that are missing, then calls `make test` and prints `signoff/pending`.
 
+The set-up reads two environment variables. `PDK_ROOT` must name the folder that holds the kit, and there is no default. `PDK` names the kit under it and defaults to `sky130A` in the Makefile, `.ci/run` and `xschem/xschemrc`.
+
 The tool itself runs as `kadlocksizer` (or `python -m kadlocksizer`) from the virtual environment in `.venv`.
 
 | Command | Does |
@@ -27,6 +29,7 @@ The tool itself runs as `kadlocksizer` (or `python -m kadlocksizer`) from the vi
 | `make front-end` | the tool's report with the limiting buffer of `design/front_end_limiter.toml` driving a clipper and its canceller on each node, in `runs/front_end/`; doc/front_end.md reads it |
 | `make q-check` | `kadlocksizer q-check`: Q against the lock band under ideal injection at f0, and the centre offset against a second simulation, at one corner, in `runs/q_check.md` |
 | `make mismatch` | `kadlocksizer mismatch`: the core current, the spur, the running harmonic currents and the centre offset of the ring locked through the front end under the kit's mismatch models, for seeds 1 to 8 and without mismatch at tt, ss_1v62_125c, ss_1v62_m40c and ff_1v98_m40c, in `runs/mismatch/` |
+| `make sim-time` | `kadlocksizer sim-time`: CPU seconds per simulated nanosecond of the ring locked through the front end at tt, over 100 ns at the benches' step, recorded in `runs/ci_time.md` |
 | `make proof-variant` | the proof on the second ring and clipper pair of `tests/cases/variant_tripler.toml`, driven by the ideal sines of `tests/cases/variant_targets.toml` (`--stand-in`), in `runs/variant/` |
 | `make q-check-variant` | the Q check on the same second ring, in `runs/variant/q_check.md`; the planted tool faults run this and the variant's proof |
 | `kadlocksizer layout ring --out FILE` | the Magic Tcl that draws the ring from `design/tripler.toml` |

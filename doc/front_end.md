@@ -19,11 +19,19 @@ Channels of 0.3 um hold each mirror's ratio over supply and temperature, so the 
 
 `ref_buffer_three_phase` has the ports `vdd`, `vss`, the reference `ref`, and the twelve drives `drive_na0` to `drive_pb2`, one `drive_n` and one `drive_p` for each injector k of node a and node b.
 
+### Input buffer
+
+The reference reaches the block through a MIM coupling capacitor, so the source sees no DC path. An inverting class AB stage with shunt feedback drives the RC network from its output `network_in`. Its nfet gate is the summing node of an input resistor and a feedback resistor, and its pfet gate is coupled from the same node by its own capacitor and rests at `stage_p` through a resistor. The nfet therefore sinks whatever current the pfet carries at rest, five units of the stage replica's current, and the output rests at the nfet's gate voltage for that current. The buffer isolates the source from the phase drivers' kickback, and its gain at 400 MHz is a little under one, so the network receives a sine of about the reference's amplitude.
+
+The buffer's output impedance is common to the three branches of the network, so it scales and turns all three outputs alike and does not move them against each other. What does move them is the buffer's distortion, because each branch weights the harmonics differently. A class A version with the pfet held at `stage_p` left 7 to 12 degrees of drive phase error at tt in prototype runs, against about 5 degrees with the class AB stage.
+
 ### RC network
 
-The reference reaches three phase drivers through a passive network. A series resistor with a capacitor to `vss` lags the reference by 60 degrees, a series capacitor with a resistor to `vss` leads it by 60 degrees, and a divider of two equal resistors gives it in phase. Each output is about half the reference. Driver 0 takes the lead, driver 1 the lag and driver 2 the divided reference with its node outputs swapped, so that driver k lags driver 0 by 120 k degrees. We trimmed the two resistors by simulation at tt for 120 degrees between the injected currents.
+The network splits the buffer's output into three sines. A series resistor with a capacitor to `vss` lags by 60 degrees, a series capacitor with a resistor to `vss` leads by 60 degrees, and a divider of two equal capacitors gives the in-phase sine. Driver 0 takes the lead, driver 1 the lag and driver 2 the divided sine with its node outputs swapped, so that driver k lags driver 0 by 120 k degrees.
 
-A change of RC moves the lead and the lag together, by 0.43 radian for each unit of ln RC, and leaves the divided reference alone. The ss_1v62_125c corner raises RC by 31% (resistance 15% and capacitance 14%), which moves the two RC outputs by about 7 degrees against the third. We made the network's impedance low, with resistors of 1.5 to 3.7 kOhm and capacitors of about 100 and 200 fF, so that the drivers' inputs load it by a few percent whatever the corner.
+A change of RC moves the lead and the lag together, by 0.43 radian for each unit of ln RC, and leaves the divider alone. Two things set RC. The resistor and capacitor corners raise it by 31% at ss and lower it at ff, which no design of this network removes. Temperature moves res_xhigh_po by -1.47e-3 per kelvin, 10% at -40 C and -12% at 125 C, and that we remove: each network resistor is a res_xhigh_po in series with a res_high_po of the same width, whose coefficient is positive, with a length ratio of 16 so that the two nearly cancel. The pair changes by under 1% between -40 C and 125 C at tt. The capacitive divider keeps the in-phase output free of the phase that a resistive divider takes from the driver's capacitive input, and it draws no DC from the buffer. A long resistor to `vss` gives it its DC level.
+
+The network runs at 1.5 times the impedance of the earlier network that hung on the source, so that the buffer drives it with about half the current, and the resistors were trimmed by simulation at tt for 60 degrees on either side of the divided sine with the drivers' inputs in place.
 
 ### Phase driver
 
@@ -31,69 +39,116 @@ A change of RC moves the lead and the lag together, by 0.43 radian for each unit
 |---|---|---|
 | `vdd`, `vss` | supply | |
 | `wave` | input | the network output of this driver |
-| `middle` | input | half of `vdd`, the gate of the nfet dump |
+| `middle` | input | 0.6 of `vdd`, the gate of the nfet dump |
 | `bias_n`, `bias_p` | input | gates of the tail current sources |
 | `rest_n`, `rest_p` | input | levels that hold idle clipping devices just off, `rest_n` also the gate of the pfet dump |
+| `stage_p` | input | rest level of the squaring stages' pfet gates |
 | `drive_na`, `drive_pa` | output | the two clipping devices of one injector on node a |
 | `drive_nb`, `drive_pb` | output | the same on node b |
 
-Three inverters of one size square the wave. Each is self-biased by its own feedback resistor and AC-coupled from the one before, so each rests at its own trip point and no offset grows from stage to stage. An earlier form with DC-coupled stages latched on in four of eight mismatch samples at rest. The second inverter gives the square, and the third, AC-coupled from it, the inverted square. A transmission gate delays the square to match.
+Three inverters square the wave, each AC-coupled from the one before. Each nfet's gate rests at its stage's output through a feedback resistor, so each stage rests where its nfet sinks what its pfet carries and no offset grows from stage to stage. Each pfet's gate is coupled by its own capacitor and rests at `stage_p`, so each pfet carries a copy of the stage replica's current. The second inverter gives the square, and the third, AC-coupled from it, the inverted square. A transmission gate delays the square to match.
 
-Two detectors of a high level, inverters with a strong pfet and a weak long nfet, read the square and the inverted square. Each tail current, an nfet source and a pfet source mirrored from `bias_n` and `bias_p`, is steered by three devices: to node a's clipping device while the square is high, to node b's while it is low, and to the rail between the two and at rest, when both detectors read low. While a clipping device is idle, a reset device holds its gate at `rest_n` or `rest_p`, its gate voltage at about a sixtieth of the pulse current, so that the next pulse starts just below threshold. The idle clipping device then carries about 0.3 uA and its mirror under 1 uA.
+The earlier driver used self-biased inverters with both gates on one node. Such a stage rests at its trip point, where at 1.62 V and -40 C on slow devices both devices barely conduct, so the first stage's gain collapsed and the detectors never fired (finding R27). With its pfet held at `stage_p` the stage carries a defined current at every corner. The first stage's pfet rests through a short resistor so that its gate follows `stage_p` within a few nanoseconds of the reference's start.
 
-The paths to node a and node b match, each through the transmission gate or the third inverter, then a detector and, for the nfet tail, one more inverter, so the two nodes see the same delays. Between pulses and at rest no tail current reaches a clipping device. The net rest current of the idle mirrors is under 0.2 uA into each node (runs/tool_report.md), so the free-running ring is the same with the reference off and on apart from the DC term under drive.
+Two detectors of a high level, inverters with a strong pfet and a weak long nfet, read the square and the inverted square. Each tail current, an nfet source and a pfet source mirrored from the filtered bias lines, is steered by three devices: to node a's clipping device while the square is high, to node b's while it is low, and to the rail between the two and at rest, when both detectors read low. While a clipping device is idle, a reset device holds its gate at `rest_n` or `rest_p`, a little under its threshold. The nfet dump's gate at 0.6 of `vdd` keeps the nfet tail in saturation at 1.62 V and -40 C, where half of `vdd` left it at 0.1 V in prototype runs.
 
 ### Bias
 
-A beta multiplier of kit devices and a 4 um res_xhigh_po sets about 11 uA in the bias diodes, with a start-up branch that pulls `bias_p` down until `bias_n` rises. Its current changed by 7% over the CI corners in the prototype's buffer runs. The tails carry 1.65 times the bias current. A divider of two long resistors gives `middle`, and two diodes fed from the bias give `rest_n` and `rest_p`. Nothing comes from outside the block but `vdd`, `vss` and the reference.
+A beta multiplier of kit devices sets about 11 uA in the bias diodes, with a start-up branch that pulls `bias_p` down until `bias_n` rises. Its resistor is a series pair like the network's, so its current follows the devices' mobility over temperature as it did before the resistors' coefficients were in force. The drivers' tail gates take `bias_n` and `bias_p` through an RC low-pass each, so that their switching at the reference's start does not disturb the beta multiplier. In prototype runs an unfiltered line moved the squaring stages' current and the drive phase for 30 ns.
+
+The squaring stages' pfets and the input buffer's pfet rest at `stage_p`, the gate voltage of a replica of four stage pfets fed by a resistor to `vss`. The replica is fed from the supply through a resistor and not from the beta multiplier, and it carries four units so that `stage_p` stays stiff against the charge that the stages' pfet gates return when the reference starts. Its current rises with the supply and falls at slow corners and in the cold, about 23 uA for each unit at tt. A divider of two long resistors gives `middle`, and two diodes fed from the bias give `rest_n` and `rest_p`. Nothing comes from outside the block but `vdd`, `vss` and the reference.
 
 ## How a candidate is judged
 
-- The spur of the stage-3 difference, locked at f0 through the buffer, at 0.36 V and 0.44 V of reference at tt, ss_1v62_125c and ff_1v98_m40c. The limit is -20 dBc and we look for 2 dB of margin.
-- The band at ss_1v62_125c and 0.36 V against the margin P.
-- The running fundamental on each stage-1 node against I_osc.
-- The drive into the real clipper and canceller at ss_1v62_125c and 0.36 V, about 0.5 V per side (finding R24). The three-phase candidate switches the clipping devices' currents instead of driving their gates with a sine, so there the voltage at a clipping device is its own gate voltage at the switched current, and what we judge in its place is the third harmonic that the drawn buffer delivers into the real injectors at that corner.
-- The drive within 2% of its final amplitude and 0.5 degree of its final phase within 20 ns of the reference's start (finding R26).
+Every target holds at each of the thirteen corners of signoff/tripler-pvt.limits.toml, at both ends of the reference range where the figure depends on it.
 
-## Results of the three-phase front end
+- The drive settles within 2% of its final amplitude and 0.5 degree of its final phase within 20 ns of the reference's start (finding R26), for the slowest of the twelve drives.
+- The spur of the stage-3 difference, locked at f0 through the buffer, is at most -22 dBc at 0.36 V and 0.44 V of reference, 2 dB inside the -20 dBc limit.
+- The running fundamental on each stage-1 node stays under a tenth of I_osc.
+- The predicted band at 0.36 V reaches the margin P on its narrower side.
+- The mean current out of the reference source stays under 1 uA (finding R29).
+- Under the kit's mismatch, at tt, ss_1v62_125c, ss_1v62_m40c and ff_1v98_m40c over eight fixed seeds, the spur stays inside -22 dBc. A sample that misses is listed with its figure.
 
-All figures come from `make report`, which runs `kadlocksizer evaluate` on the design's schematics (runs/tool_report.md). Currents are in uA. The running rows are the ring locked at f0 through the buffer and injectors.
+## Results at every corner
 
-| Corner | Reference (V) | Spur (dBc) | Running I1, a / b | Running I1 / I_osc | Running I3, a / b | Meets -22 dBc |
-|---|---|---|---|---|---|---|
-| tt | 0.36 | -55.57 | 0.15 / 0.58 | 0.004 | 17.6 / 17.9 | yes |
-| tt | 0.44 | -53.83 | 0.24 / 0.66 | 0.005 | 17.6 / 17.9 | yes |
-| ss_1v62_125c | 0.36 | -30.92 | 6.91 / 6.70 | 0.048 | 13.5 / 13.8 | yes |
-| ss_1v62_125c | 0.44 | -30.39 | 7.33 / 7.12 | 0.051 | 13.5 / 13.7 | yes |
-| ff_1v98_m40c | 0.36 | -32.27 | 5.13 / 5.53 | 0.045 | 18.4 / 19.2 | yes |
-| ff_1v98_m40c | 0.44 | -31.98 | 5.43 / 5.65 | 0.046 | 18.6 / 19.4 | yes |
+All figures in this section come from `make report-pvt`, which runs `kadlocksizer evaluate` on the design's schematics at the thirteen corners of signoff/tripler-pvt.limits.toml with the resistors' temperature coefficients in force (runs/pvt/tool_report.md). `make report` runs the four CI corners alone (runs/tool_report.md) and gives the same figures there. Currents are in uA. The running figures are the ring locked at f0 through the buffer and injectors, and the spur is that of the stage-3 difference.
 
-| Figure | tt | ss_1v62_125c | ff_1v98_m40c |
-|---|---|---|---|
-| drive settling (ns) | 5.0 | 7.5 | 5.0 |
-| largest drive phase error (degrees) | 0.88 | 9.56 | 10.93 |
-| front-end supply at rest (mA) | 0.350 | 0.251 | 0.589 |
-| front-end supply driven (mA) | 0.456 | 0.410 | 0.537 |
-| held I3 at 0.36 V | 46.4 | 37.1 | 44.6 |
-| predicted half-width at 0.36 V | 13.52% | 9.81% | 15.04% |
-| margin P | 6.35% | 6.98% | 6.90% |
-| centre offset c | -0.04% | -0.44% | +0.39% |
+| Corner | Core current (uA) | I_osc (uA) | Q | Drive settling (ns) | Drive phase error (deg) | Reference current (uA) | Supply at rest (mA) | Supply driven (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 220.89 | 135.52 | 1.267 | 7.5 | 5.52 | 0.000 | 0.546 | 0.651 |
+| ss_1v62_125c | 226.77 | 145.00 | 1.303 | 15.0 | 6.15 | 0.000 | 0.466 | 0.593 |
+| ss_1v62_m40c | 278.70 | 169.33 | 1.236 | 20.0 | 7.60 | 0.000 | 0.330 | 0.403 |
+| ff_1v98_m40c | 217.77 | 123.96 | 1.196 | 10.0 | 5.53 | 0.000 | 0.697 | 0.741 |
+| tt_1v62_m40c | 260.02 | 156.99 | 1.230 | 12.5 | 5.53 | 0.000 | 0.404 | 0.445 |
+| tt_1v62_125c | 205.71 | 131.71 | 1.299 | 12.5 | 4.91 | 0.000 | 0.570 | 0.669 |
+| tt_1v98_m40c | 240.74 | 138.13 | 1.227 | 12.5 | 5.33 | 0.000 | 0.535 | 0.620 |
+| tt_1v98_125c | 204.01 | 130.56 | 1.297 | 7.5 | 5.35 | 0.000 | 0.852 | 0.937 |
+| ss_1v98_m40c | 260.13 | 150.93 | 1.246 | 15.0 | 5.72 | 0.000 | 0.430 | 0.550 |
+| ss_1v98_125c | 225.58 | 143.98 | 1.302 | 15.0 | 7.84 | 0.000 | 0.693 | 0.802 |
+| ff_1v62_m40c | 185.79 | 131.69 | 1.182 | 10.0 | 9.72 | 0.000 | 0.519 | 0.510 |
+| ff_1v62_125c | 185.31 | 118.80 | 1.291 | 7.5 | 6.34 | 0.000 | 0.711 | 0.781 |
+| ff_1v98_125c | 181.84 | 117.21 | 1.289 | 5.0 | 6.05 | 0.000 | 1.074 | 1.152 |
+
+| Corner | Held I3 at 0.36 V (uA) | Spur at 0.36 V (dBc) | Spur at 0.44 V (dBc) | Running I1 / I_osc, 0.36 V | Running I1 / I_osc, 0.44 V | Predicted half-width (%) | Narrower edge (%) | Margin P (%) | Centre offset (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 41.59 | -37.51 | -36.58 | 0.026 | 0.028 | 12.105 | 12.04 | 8.490 | -1.403 |
+| ss_1v62_125c | 35.46 | -35.53 | -35.63 | 0.031 | 0.031 | 9.388 | 9.33 | 7.690 | -0.893 |
+| ss_1v62_m40c | 24.79 | -40.76 | -40.02 | 0.022 | 0.021 | 5.924 | 5.91 | 7.478 | -0.759 |
+| ff_1v98_m40c | 38.30 | -31.97 | -32.31 | 0.049 | 0.048 | 12.919 | 12.88 | 8.918 | -1.675 |
+| tt_1v62_m40c | 28.13 | -40.10 | -39.87 | 0.019 | 0.018 | 7.282 | 7.28 | 7.519 | -0.785 |
+| tt_1v62_125c | 37.57 | -37.96 | -37.30 | 0.022 | 0.024 | 10.981 | 10.76 | 6.376 | -0.058 |
+| tt_1v98_m40c | 33.95 | -39.11 | -38.29 | 0.020 | 0.022 | 10.018 | 10.02 | 7.323 | -0.660 |
+| tt_1v98_125c | 44.60 | -38.02 | -36.43 | 0.031 | 0.034 | 13.172 | 13.17 | 6.813 | +0.336 |
+| ss_1v98_m40c | 30.55 | -39.01 | -38.84 | 0.022 | 0.023 | 8.123 | 8.12 | 6.803 | -0.329 |
+| ss_1v98_125c | 39.41 | -35.73 | -35.04 | 0.034 | 0.035 | 10.510 | 10.45 | 6.877 | -0.376 |
+| ff_1v62_m40c | 30.34 | not locked, 2280 degrees | not locked, 2188 degrees | 0.068 | 0.059 | 9.748 | 9.74 | 15.828 | -6.072 |
+| ff_1v62_125c | 36.29 | -32.66 | -32.31 | 0.045 | 0.045 | 11.833 | 11.82 | 8.101 | +1.155 |
+| ff_1v98_125c | 46.80 | -33.59 | -32.39 | 0.066 | 0.064 | 15.494 | 15.48 | 8.797 | +1.598 |
 
 What we read from them:
 
-- The spur meets -20 dBc with at least 10.4 dB to spare in all six cases, with no canceller and no trim at the corners. The buffer limits, so the spur moves by 2 dB or less between the two reference amplitudes.
-- The running fundamental is 0.004 to 0.051 of I_osc on both nodes, and the two nodes carry nearly the same.
-- The held I3 varies by 25% over the corners, and the predicted band reaches P at every corner with room, 9.81% against 6.98% at ss_1v62_125c.
-- The held net DC is within 1.4 uA of the rest current at every corner, so the predicted centre offset is under 0.5%.
-- The drive settles in 5 to 7.5 ns after the reference starts, inside the 20 ns of finding R26.
-- The front end draws 0.456 mA at tt with the reference on, inside the 0.6 mA that the budget gives the buffer and the harmonic generator together, and up to 0.589 mA at ff_1v98_m40c at rest.
-- The drive phase errors are those of the voltages at the nfet clipping devices, whose switched waveforms differ in shape from driver to driver at ss_1v62_125c and ff_1v98_m40c. The injected currents' own phase errors were up to 9 degrees at those corners in the prototype runs.
-- The running I3 is 0.36 to 0.44 of the held I3. In the locked ring each nfet mirror falls into its linear region while its node is near `vss`, and a run at tt showed it sinking 1 to 8 uA there against 55 uA with its node high. The relation uses the held figure.
+- The drive settles within 20 ns at every corner, 5 to 15 ns at twelve of them and exactly 20 ns at ss_1v62_m40c, where the earlier driver never settled (30 ns and a phase error of 178 degrees).
+- Twelve corners lock at both reference amplitudes with a spur of -31.97 dBc or better, at least 9.9 dB inside -22 dBc. ss_1v62_m40c, the corner that failed before, gives -40.76 and -40.02 dBc.
+- ff_1v62_m40c does not lock at f0 at either amplitude. The ring runs at about 1.045 GHz there under drive (below).
+- The running fundamental is 0.018 to 0.068 of I_osc at every corner, under the tenth that we aim for.
+- The mean current out of the reference source is under 1 nA at every corner, at rest and driven.
+- The predicted band reaches the margin P at ten corners. It falls short at ss_1v62_m40c (5.92% against 7.48%), tt_1v62_m40c (7.28% against 7.52%) and ff_1v62_m40c (9.75% against 15.83%), where the centre offset of -0.76%, -0.79% and -6.07% raises P.
+- The drive phase error is 4.9 to 9.7 degrees, against 0.9 to 10.9 degrees of the earlier front end at the CI corners. At tt it grew from 0.9 to 5.5 degrees, mostly from the input buffer's distortion (below).
 
-### The proof through the buffer
+### The 1.62 V, -40 C corners at rest
 
-`kadlocksizer proof --keep-going --workers 5` (runs/proof.md) ran the stepped sweeps through the drawn buffer and injectors. The upper edges pass, within 1.5% to 18% of the prediction. The lower edges miss, 31.4% to 45.2% off, because the measured band is centred 2.2% to 4.0% below f0 where the tool predicts under 0.5%, and at ff_1v98_m40c the predicted centre lies on the other side of f0. The measured bands are -19.6% to +11.6% at tt, -13.5% to +7.7% at ss_1v62_125c and -20.1% to +15.7% at ff_1v98_m40c, so the ring itself locks well beyond 3% on both sides at each corner. The tool does not yet predict that centre. It stays listed in signoff/pending, and the planted tool faults now run the proof and the Q check on the tool's second ring, which passes both without them.
+The squaring stages now rest where their nfet sinks the stage replica's current, 0.82 to 0.87 V at 1.62 V and -40 C. The detectors of a high level cannot trip above `vdd` less the pfet's threshold, about 0.77 V on slow devices there, so at rest they read a high level, and the nfet tails are steered into the pfet clipping devices. In the buffer runs of the report the pfet clipping devices of ss_1v62_m40c and ff_1v62_m40c rest at 0.40 and 0.44 V, where they should rest just under threshold near 0.8 V, and their mirrors inject at rest. The calibration takes that rest current in, and when the reference starts the pulses replace it, so the band's centre moves. At ff_1v62_m40c the ring found 1.2 GHz at 185.8 uA with the front end so at rest, against the 217.0 uA that the feasibility study "Three-phase front end under mismatch and over the full PVT set" (The full PVT set) found there with the earlier front end, and once driven it runs at about 1.045 GHz, far outside its band. This is the cause of the three misses above, and it stays listed in signoff/pending.
 
+Detectors of a low level on the opposite squares, a strong nfet and a weak pfet, read neither square as low at rest, because the squares rest well above the nfet's threshold. In buffer runs of a copy with them (a script not kept), the clipping devices rested just under threshold at all four corners that we ran, but the drive at ss_1v62_m40c then settled in 27.5 to 30 ns and its phase error at ff_1v62_m40c rose to 12.6 to 21 degrees, depending on the detectors' sizes. We did not adopt it in this change.
+
+## Mismatch
+
+`make mismatch` (`kadlocksizer mismatch`, runs/mismatch/mismatch.md) loads the kit's mismatch sections with fixed seeds 1 to 8 and runs each sample as the calibration and the locked ring of the report do, at tt, ss_1v62_125c, ss_1v62_m40c and ff_1v98_m40c and at 0.36 V and 0.44 V of reference. The seeds move the devices of the ring as well as those of the front end. The centre offset of a sample is the change of its running DC against the sample without mismatch, times the centre shift per uA that the free-running ring gives at that corner.
+
+| Corner | Spur without mismatch (dBc) | Worst spur (dBc) | Seed | Largest running I1 / I_osc | Seed | Centre offset range (%) |
+|---|---|---|---|---|---|---|
+| tt | -37.51 | -30.52 | 4 | 0.073 | 4 | -1.31 to +0.73 |
+| ss_1v62_125c | -35.53 | -29.86 | 3 | 0.072 | 4 | -0.70 to +0.25 |
+| ss_1v62_m40c | -40.02 | -30.28 | 3 | 0.063 | 3 | -1.01 to +0.38 |
+| ff_1v98_m40c | -31.97 | -25.79 | 6 | 0.108 | 6 | -1.50 to +0.92 |
+
+- Every sample locks, and the worst spur, -25.79 dBc at ff_1v98_m40c, meets -22 dBc with 3.8 dB to spare.
+- One sample, seed 6 at ff_1v98_m40c, leaves 0.108 of I_osc of running fundamental on a node, over the tenth that we aim for. It is listed in signoff/pending.
+- The running DC moves the centre by -1.50% to +0.92%.
+- The feasibility study "Three-phase front end under mismatch and over the full PVT set" ran the earlier front end over the same eight seeds at the three earlier CI corners. It found a worst spur of -25.5 dBc at ff_1v98_m40c and -26.5 dBc at ss_1v62_125c, a running fundamental up to 0.113 of I_osc, and centre offsets from the running DC of -1.8% to +1.2%. Our worst spur at ff_1v98_m40c lies within 0.3 dB of the study's, and at ss_1v62_125c ours is 3.4 dB better. The largest running fundamental and the range of the centre offset are within the study's.
+
+## Temperature
+
+The tool now simulates every corner with the temperature coefficients of res_xhigh_po's body in force, which ngspice drops when it reads the kit's combined library. It redefines the body's sheet resistance at the corner's temperature from the coefficients of the kit's ngspice model, and tests/test_corners.py checks one resistor at -40, 27 and 125 C against the coefficients by hand. The front end's resistors that set a phase or a current are series pairs of res_xhigh_po and res_high_po, whose coefficients nearly cancel, so the network and the beta multiplier behave as they did when the resistors were flat. The feedback and bias resistors of the squaring stages, the buffer and the dividers set only DC levels through AC coupling, and stay res_xhigh_po. The stage replica's feed resistor is res_xhigh_po as well, so the stage current rises by about a tenth at 125 C and falls at -40 C against a flat resistor.
+
+| Corner | Drive phase error with the coefficients (deg) | Drive settling (ns) |
+|---|---|---|
+| tt_1v98_125c | 5.35 | 7.5 |
+| ff_1v98_125c | 6.05 | 5.0 |
+| ff_1v62_125c | 6.34 | 7.5 |
+| tt_1v62_m40c | 5.53 | 12.5 |
+
+The feasibility study applied the same coefficients to the earlier front end and found the drive phase error doubled to 19 to 20 degrees at the hot ff corners, ff_1v98_125c at -20.3 dBc, and tt_1v62_m40c settling in 32.5 ns. With the series pairs the same corners give 5.4 to 6.3 degrees and -32.4 dBc at worst, and tt_1v62_m40c settles in 12.5 ns.
 
 ## Candidate A: limiting buffer
 
