@@ -420,8 +420,8 @@ def test_reference_current_against_a_least_squares_fit(three_phase_run):
     def mean_current(first, last):
         inside = (time >= plan.samples[first]) & (time <= plan.samples[last])
         angle = 2 * math.pi * FREQUENCY * time[inside]
-        basis = np.column_stack([np.ones(angle.size), np.cos(angle), np.sin(angle), np.cos(3 * angle),
-                                 np.sin(3 * angle)])
+        basis = np.column_stack([np.ones(angle.size)] + [function(order * angle) for order in range(1, 5)
+                                                         for function in (np.cos, np.sin)])
         fit, *_ = np.linalg.lstsq(basis, drop[inside], rcond=None)
         return fit[0] / front.source_resistance
 
