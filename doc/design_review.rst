@@ -126,7 +126,7 @@ The Design review of the tripler plan lists its findings by round, each with a f
      - Without a canceller each stage-1 node keeps 0.31 to 0.63 of I_osc at 400 MHz whatever the phase between the sides, and a canceller fed from the opposite side leaves 1.73 times that, all common mode.
      - high
      - Each node's canceller is driven from its own side's inverted drive, and the tool reports the running fundamental at both nodes against I_osc.
-     - The running rows of ``runs/tool_report.md`` and ``runs/front_end/tool_report.md`` at both stage-1 nodes, and the front-end study (``doc/front_end.md``). The 60-degree candidate itself was not built. The chosen three-phase front end cancels each node's fundamental by symmetry and leaves 0.004 to 0.051 of I_osc on each node at the three CI corners and both reference amplitudes.
+     - The running rows of ``runs/tool_report.md`` and ``runs/front_end/tool_report.md`` at both stage-1 nodes, and the front-end study (``doc/front_end.md``). The 60-degree candidate itself was not built. The chosen three-phase front end cancels each node's fundamental by symmetry and leaves 0.021 to 0.049 of I_osc on each node at the four CI corners and both reference amplitudes.
    * - R24 Source followers cannot give 0.5 V per side at ss_1v62_125c
      - The AGC pair was gain-limited at 0.205 V at ss_1v62_125c with 0.36 V of reference.
      - high
@@ -141,7 +141,7 @@ The Design review of the tripler plan lists its findings by round, each with a f
      - The AGC buffer took 75 to 98 ns to settle, so the lock time became the loop's settling time.
      - medium
      - The drive must be within 2% of its final amplitude and 0.5 degree of its final phase within 20 ns of the reference's start.
-     - The settling rows of the buffer runs in ``runs/front_end/tool_report.md`` and ``runs/tool_report.md``, measured on the drive at the clipping device: 15 to 35 ns for the limiting buffer and 5 to 7.5 ns for the chosen three-phase buffer.
+     - The settling rows of the buffer runs in ``runs/front_end/tool_report.md`` and ``runs/tool_report.md``, measured on the drive at the clipping device: 15 to 35 ns for the limiting buffer, and for the chosen three-phase buffer on the slowest of its twelve drives 7.5 to 20 ns at the four CI corners and 5 to 20 ns at the thirteen corners of ``runs/pvt/tool_report.md``.
    * - R27 The squaring stages collapse at 1.62 V and -40 C, so ss_1v62_m40c neither locks nor meets the spur
      - At ss_1v62_m40c the self-biased squarers rest at 0.745 V, the level detectors never switch, I3 falls to 11.94 uA, the drive takes 30 ns, the ring does not lock at 0.36 V and the spur is -17.9 dBc at 0.44 V.
      - high

@@ -126,7 +126,7 @@ What we read from them:
 
 ### The 1.62 V, -40 C corners at rest
 
-The squaring stages now rest where their nfet sinks the stage replica's current, 0.82 to 0.87 V at 1.62 V and -40 C. The detectors of a high level cannot trip above `vdd` less the pfet's threshold, about 0.77 V on slow devices there, so at rest they read a high level, and the nfet tails are steered into the pfet clipping devices. In the buffer runs of the report the pfet clipping devices of ss_1v62_m40c and ff_1v62_m40c rest at 0.40 and 0.44 V, where they should rest just under threshold near 0.8 V, and their mirrors inject at rest. The calibration takes that rest current in, and when the reference starts the pulses replace it, so the band's centre moves. At ff_1v62_m40c the ring found 1.2 GHz at 185.8 uA with the front end so at rest, against the 217.0 uA that the feasibility study "Three-phase front end under mismatch and over the full PVT set" (The full PVT set) found there with the earlier front end, and once driven it runs at about 1.045 GHz, far outside its band. This is the cause of the three misses above, and it stays listed in signoff/pending.
+The squaring stages now rest where their nfet sinks the stage replica's current, 0.82 to 0.87 V at 1.62 V and -40 C. The detectors of a high level cannot trip above `vdd` less the pfet's threshold, about 0.77 V on slow devices there, so at rest they read a high level, and the nfet tails are steered into the pfet clipping devices. In the buffer runs of the report the pfet clipping devices of ss_1v62_m40c and ff_1v62_m40c rest at 0.40 and 0.44 V, where they should rest just under threshold near 0.8 V, and their mirrors inject at rest, 14.9 uA into a held node at ff_1v62_m40c against under 1 uA at the other corners (the report's rest_ua row). The calibration takes that rest current in, and when the reference starts the pulses replace it, so the band's centre moves. At ff_1v62_m40c the ring found 1.2 GHz at 185.8 uA with the front end so at rest, against the 217.0 uA that the feasibility study "Three-phase front end under mismatch and over the full PVT set" (The full PVT set) found there with the earlier front end, and once driven it runs at about 1.045 GHz, far outside its band. This is the cause of the three misses above, and it stays listed in signoff/pending.
 
 Detectors of a low level on the opposite squares, a strong nfet and a weak pfet, read neither square as low at rest, because the squares rest well above the nfet's threshold. In buffer runs of a copy with them (a script not kept), the clipping devices rested just under threshold at all four corners that we ran, but the drive at ss_1v62_m40c then settled in 27.5 to 30 ns and its phase error at ff_1v62_m40c rose to 12.6 to 21 degrees, depending on the detectors' sizes. We did not adopt it in this change.
 

@@ -119,7 +119,7 @@ The design's harmonic generator is three `injector` cells on each stage-1 node, 
 
 - The measured half-widths, 15.60%, 10.57% and 17.92%, lie 8% to 19% above the predicted ones. What misses is the centre, 2.2% to 4.0% below f0 in every case, against a prediction within 0.5% of it. At ff_1v98_m40c the centre rule misses as well, since the prediction lies on the other side of f0.
 - Under 13 uA of ideal sinusoidal injection at tt the same ring and front end at rest lock from -4.317% to +4.198% (runs/q_check.md), a band centred within 0.1% of f0. The shift therefore comes with the real injection and not with the ring or the front end's load.
-- The injectors' currents in the locked ring differ from those into the held node. The running I3 is 0.36 to 0.44 of the held I3, the running net DC is 14 to 24 uA against under 1.3 uA held, and an nfet mirror sinks 1 to 8 uA while its node sits near `vss` against 55 uA with the node high (runs/tool_report.md and doc/front_end.md). A net DC of that sign would raise the centre, not lower it, so the DC alone does not explain the shift.
+- The injectors' currents in the locked ring differ from those into the held node. The running I3 is 0.36 to 0.44 of the held I3, the running net DC is 14 to 24 uA against under 1.3 uA held, and an nfet mirror sinks 1 to 8 uA while its node sits near `vss` against 55 uA with the node high (the tool report of the front end before it was redrawn with its input buffer, which the proof ran through). A net DC of that sign would raise the centre, not lower it, so the DC alone does not explain the shift.
 - A replay of the held-node current through ideal current sources into the same ring at tt, with the front end at rest, locked from about -16.5% to +15.5% of f0 in steps of 1%, and the replay of its third harmonic alone from about -16.5% to +14.5%. Both are centred within 1% of f0 and about as wide as the measured band. The harmonics above the third therefore do not move the centre, and what does is the injectors' dependence on the swinging node, which the held node does not see. That replay ran from a script outside the repository, which was not kept. We have no model of that dependence in the tool yet, and the miss stays listed in signoff/pending (`kadlocksizer:tool:proof_three_phase`).
 - The ring itself locks well beyond 3% on both sides at every corner through the drawn front end.
 
