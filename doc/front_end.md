@@ -150,14 +150,27 @@ Detectors of a low level on the opposite squares, a strong nfet and a weak pfet,
 
 The tool now simulates every corner with the temperature coefficients of res_xhigh_po's body in force, which ngspice drops when it reads the kit's combined library. It redefines the body's sheet resistance at the corner's temperature from the coefficients of the kit's ngspice model, and tests/test_corners.py checks one resistor at -40, 27 and 125 C against the coefficients by hand. The front end's resistors that set a phase or a current are series pairs of res_xhigh_po and res_high_po, whose coefficients nearly cancel, so the network and the beta multiplier behave as they did when the resistors were flat. The feedback and bias resistors of the squaring stages, the buffer and the dividers set only DC levels through AC coupling, and stay res_xhigh_po. The stage replica's feed resistor is res_xhigh_po as well, so the stage current rises by about a tenth at 125 C and falls at -40 C against a flat resistor.
 
-| Corner | Drive phase error with the coefficients (deg) | Drive settling (ns) |
-|---|---|---|
-| tt_1v98_125c | 5.35 | 7.5 |
-| ff_1v98_125c | 6.05 | 5.0 |
-| ff_1v62_125c | 6.34 | 7.5 |
-| tt_1v62_m40c | 5.53 | 12.5 |
+The table compares `make report-pvt` with the coefficients (runs/pvt/tool_report.md) against the same command run in a clone with tests/faults/flat_resistors.patch applied, where res_xhigh_po's body is flat as the combined library leaves it (runs/pvt_flat/tool_report.md). Each cell gives the figure with the coefficients first.
 
-The feasibility study applied the same coefficients to the earlier front end and found the drive phase error doubled to 19 to 20 degrees at the hot ff corners, ff_1v98_125c at -20.3 dBc, and tt_1v62_m40c settling in 32.5 ns. With the series pairs the same corners give 5.4 to 6.3 degrees and -32.4 dBc at worst, and tt_1v62_m40c settles in 12.5 ns.
+| Corner | Drive phase error (deg), with / flat | Settling (ns), with / flat | Spur at 0.36 V (dBc), with / flat | Spur at 0.44 V (dBc), with / flat | Held I3 at 0.36 V (uA), with / flat | Supply at rest (mA), with / flat |
+|---|---|---|---|---|---|---|
+| tt | 5.52 / 5.52 | 7.5 / 7.5 | -37.51 / -37.51 | -36.58 / -36.58 | 41.59 / 41.59 | 0.546 / 0.546 |
+| ss_1v62_125c | 6.15 / 6.14 | 15.0 / 15.0 | -35.53 / -35.16 | -35.63 / -35.24 | 35.46 / 33.87 | 0.466 / 0.432 |
+| ss_1v62_m40c | 7.60 / 5.95 | 20.0 / 17.5 | -40.76 / -41.56 | -40.02 / -40.92 | 24.79 / 26.04 | 0.330 / 0.352 |
+| ff_1v98_m40c | 5.53 / 6.12 | 10.0 / 7.5 | -31.97 / -31.89 | -32.31 / -32.29 | 38.30 / 40.14 | 0.697 / 0.745 |
+| tt_1v62_m40c | 5.53 / 5.98 | 12.5 / 12.5 | -40.10 / -39.04 | -39.87 / -38.76 | 28.13 / 29.12 | 0.404 / 0.428 |
+| tt_1v62_125c | 4.91 / 4.62 | 12.5 / 10.0 | -37.96 / -38.83 | -37.30 / -38.10 | 37.57 / 36.33 | 0.570 / 0.530 |
+| tt_1v98_m40c | 5.33 / 5.49 | 12.5 / 10.0 | -39.11 / -38.07 | -38.29 / -37.50 | 33.95 / 35.82 | 0.535 / 0.574 |
+| tt_1v98_125c | 5.35 / 5.94 | 7.5 / 12.5 | -38.02 / -38.62 | -36.43 / -36.94 | 44.60 / 41.54 | 0.852 / 0.787 |
+| ss_1v98_m40c | 5.72 / 5.89 | 15.0 / 15.0 | -39.01 / -39.31 | -38.84 / -39.10 | 30.55 / 32.36 | 0.430 / 0.463 |
+| ss_1v98_125c | 7.84 / 8.11 | 15.0 / 15.0 | -35.73 / -35.81 | -35.04 / -35.10 | 39.41 / 36.25 | 0.693 / 0.637 |
+| ff_1v62_m40c | 9.72 / 9.50 | 10.0 / 10.0 | unlocked 2280 deg / unlocked 1813 deg | unlocked 2188 deg / unlocked 1788 deg | 30.34 / 31.00 | 0.519 / 0.541 |
+| ff_1v62_125c | 6.34 / 7.22 | 7.5 / 7.5 | -32.66 / -32.27 | -32.31 / -31.85 | 36.29 / 35.50 | 0.711 / 0.664 |
+| ff_1v98_125c | 6.05 / 5.01 | 5.0 / 7.5 | -33.59 / -32.91 | -32.39 / -31.88 | 46.80 / 44.49 | 1.074 / 0.998 |
+
+- With the series pairs the front end behaves nearly the same with and without the coefficients. The drive phase error moves by 1.7 degrees at most (ss_1v62_m40c) and the spur by 1.1 dB at most, and every corner that locks in one run locks in the other.
+- The held I3 moves by up to 9%. The beta multiplier's resistor is a flat pair, so this comes from the resistors that stay res_xhigh_po, among them the stage replica's feed, which sets the squaring stages' current. We did not split it further.
+- The feasibility study applied the same coefficients to the earlier front end and found the drive phase error doubled to 19 to 20 degrees at the hot ff corners, ff_1v98_125c at -20.3 dBc, and tt_1v62_m40c settling in 32.5 ns. With the series pairs the same corners give 6.1 to 6.3 degrees and -32.3 dBc at worst, and tt_1v62_m40c settles in 12.5 ns.
 
 ## Candidate A: limiting buffer
 
