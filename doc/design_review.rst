@@ -161,7 +161,7 @@ The Design review of the tripler plan lists its findings by round, each with a f
      - res_xhigh_po of 0.69 by 10 um at tt reads 31.52 and 31.49 kOhm at 27 and 125 C from the combined library, against 31.53 and 27.79 kOhm from the kit's ngspice library, because ngspice 45 drops the coefficients of the voltage-dependent body.
      - high
      - The tool simulates with the coefficients and checks them on one resistor; signoff's gap is a pending row starting with 'tool:'; the network and the bias are made to hold with them.
-     - ``tests/test_corners.py`` (the one-resistor deck at -40, 27 and 125 C against the coefficients by hand, and a copy of the tool without them, which fails). ``kadlocksizer:signoff:resistor_temperature`` in ``signoff/pending``. ``make report-pvt`` with the network's and the bias's series pairs of res_xhigh_po and res_high_po: drive phase error 4.9 to 9.7 degrees at every corner.
+     - ``tests/test_corners.py`` (the one-resistor deck at -40, 27 and 125 C against the coefficients by hand, and a copy of the tool without them, which fails). ``kadlocksizer:signoff:resistor_temperature`` in ``signoff/pending``. ``make report-pvt`` with the network's and the bias's series pairs of res_xhigh_po and res_high_po: drive phase error 4.9 to 9.7 degrees at every corner, and against the same run without the coefficients (``runs/pvt_flat/tool_report.md``) it moves by 1.7 degrees and the spur by 1.1 dB at most (``doc/front_end.md``, Temperature).
 
 Cases from the second review
 ============================
