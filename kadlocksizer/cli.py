@@ -187,8 +187,7 @@ def parser():
     tool_arguments(mismatch, "build/mismatch")
     mismatch.add_argument("--samples", type=int, default=8, help="seeds 1 to this count at each corner")
     mismatch.add_argument("--workers", type=int, default=0)
-    mismatch.set_defaults(run=command_mismatch, out="runs/mismatch",
-                          corners=["tt", "ss_1v62_125c", "ss_1v62_m40c", "ff_1v98_m40c"])
+    mismatch.set_defaults(run=command_mismatch, out="runs/mismatch")
 
     sim_time = commands.add_parser("sim-time", help="time the ring locked through the front end, in CPU seconds "
                                                     "per simulated ns")

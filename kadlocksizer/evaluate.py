@@ -232,18 +232,24 @@ def evaluate_corner(corner, targets, front, netlist, folder, say):
     )
 
 
-def evaluate(targets, front, netlist, folder, say):
+def chosen_corners(targets, names):
+    """The named corners of the targets' corners file, in the order named."""
     table = corners_module.load(targets["tool.corners_file"])
-    missing = [name for name in targets["tool.corners"] if name not in table]
+    missing = [name for name in names if name not in table]
     if missing:
         raise TargetError(f"{targets['tool.corners_file']} has no corner {', '.join(missing)}")
+    return [table[name] for name in names]
+
+
+def evaluate(targets, front, netlist, folder, say):
+    chosen = chosen_corners(targets, targets["tool.corners"])
     if not Path(netlist).is_file():
         raise TargetError(f"the ring's schematic netlist {netlist} is missing; run make schematics")
     front.values()
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=targets["tool.workers"]) as pool:
-        futures = [pool.submit(evaluate_corner, table[name], targets, front, netlist, folder / name, say)
-                   for name in targets["tool.corners"]]
+        futures = [pool.submit(evaluate_corner, corner, targets, front, netlist, folder / corner.name, say)
+                   for corner in chosen]
         return [future.result() for future in futures]
 
 

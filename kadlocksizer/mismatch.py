@@ -5,10 +5,9 @@ from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
-from kadlocksizer import corners as corners_module
 from kadlocksizer import locked, measure
 from kadlocksizer.errors import ToolError
-from kadlocksizer.evaluate import TargetError, cell
+from kadlocksizer.evaluate import TargetError, cell, chosen_corners
 from kadlocksizer.files import csv_text
 
 # Two samples whose running I0 agree this closely on both nodes at both references had the same devices.
@@ -158,22 +157,13 @@ def sample(corner, targets, front, netlist, first_current, folder, say, rest=Non
     return Sample(corner.name, corner.seed, free.core_current, free.f0, free.i_osc, probes, runs)
 
 
-# CORNERS
-def corners_of(targets, names):
-    table = corners_module.load(targets["tool.corners_file"])
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise TargetError(f"{targets['tool.corners_file']} has no corner {', '.join(missing)}")
-    return [table[name] for name in names]
-
-
 def run(targets, front, netlist, names, count, workers, folder, say):
     """Each corner without mismatch, then seeds 1 to count starting from its core current."""
     if count < 1:
         raise MismatchError(f"the sample count must be at least 1, not {count}")
     if workers < 1:
         raise MismatchError(f"the worker count must be at least 1, not {workers}")
-    chosen = corners_of(targets, names)
+    chosen = chosen_corners(targets, names)
     if not Path(netlist).is_file():
         raise TargetError(f"the ring's schematic netlist {netlist} is missing; run make schematics")
     front.values()

@@ -7,7 +7,6 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from kadlocksizer import corners as corners_module
 from kadlocksizer import evaluate, locked, runner
 from kadlocksizer.errors import ToolError
 from kadlocksizer.files import csv_text
@@ -136,9 +135,7 @@ def time_corner(targets, front, netlist, name, report, core_current, f0, length_
     """The locked run of length_ns, the model-load run and their difference. A core current or f0 of None
     comes from the corner's row in the tool report."""
     check_length(length_ns)
-    table = corners_module.load(targets["tool.corners_file"])
-    if name not in table:
-        raise SimTimeError(f"{targets['tool.corners_file']} has no corner {name}")
+    corner, = evaluate.chosen_corners(targets, [name])
     if not Path(netlist).is_file():
         raise SimTimeError(f"the ring's schematic netlist {netlist} is missing; run make schematics")
     if core_current is None or f0 is None:
@@ -148,7 +145,6 @@ def time_corner(targets, front, netlist, name, report, core_current, f0, length_
     check_positive("core current", core_current)
     check_positive("f0", f0)
 
-    corner = table[name]
     reference, _, _ = evaluate.references(corner, targets)
     deck = timed_deck(corner, targets["tool.kit"], netlist, front, core_current, f0, reference,
                       targets["ring.stage3_load"], length_ns)

@@ -265,6 +265,6 @@ def test_command_without_the_ring_netlist_fails(tmp_path, capsys):
 
 def test_command_defaults():
     args = parser().parse_args(["mismatch"])
-    assert args.corners == ["tt", "ss_1v62_125c", "ss_1v62_m40c", "ff_1v98_m40c"]
+    assert args.corners is None
     assert (args.samples, args.workers, args.work, args.out) == (8, 0, "build/mismatch", "runs/mismatch")
     assert parser().parse_args(["mismatch", "--corners", "tt"]).corners == ["tt"]

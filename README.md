@@ -28,7 +28,7 @@ The tool itself runs as `kadlocksizer` (or `python -m kadlocksizer`) from the vi
 | `make proof` | `kadlocksizer proof`: the same predictions against stepped transient sweeps of the ring injected through the harmonic generator, in `runs/proof.md`; exits non-zero at its first miss (`--keep-going` finishes every edge) |
 | `make front-end` | the tool's report with the limiting buffer of `design/front_end_limiter.toml` driving a clipper and its canceller on each node, in `runs/front_end/`; doc/front_end.md reads it |
 | `make q-check` | `kadlocksizer q-check`: Q against the lock band under ideal injection at f0, and the centre offset against a second simulation, at one corner, in `runs/q_check.md` |
-| `make mismatch` | `kadlocksizer mismatch`: the core current, the spur, the running harmonic currents and the centre offset of the ring locked through the front end under the kit's mismatch models, for seeds 1 to 8 and without mismatch at tt, ss_1v62_125c, ss_1v62_m40c and ff_1v98_m40c, in `runs/mismatch/` |
+| `make mismatch` | `kadlocksizer mismatch`: the core current, the spur, the running harmonic currents and the centre offset of the ring locked through the front end under the kit's mismatch models, for seeds 1 to 8 and without mismatch at each corner of `design/targets.toml`, in `runs/mismatch/` |
 | `make sim-time` | `kadlocksizer sim-time`: CPU seconds per simulated nanosecond of the ring locked through the front end at tt, over 100 ns at the benches' step, recorded in `runs/ci_time.md` |
 | `make proof-variant` | the proof on the second ring and clipper pair of `tests/cases/variant_tripler.toml`, driven by the ideal sines of `tests/cases/variant_targets.toml` (`--stand-in`), in `runs/variant/` |
 | `make q-check-variant` | the Q check on the same second ring, in `runs/variant/q_check.md`; the planted tool faults run this and the variant's proof |
